@@ -1,0 +1,130 @@
+controller bench, phase durations, timeouts and reset
+* ------------------------------------------------------------
+* controller.sp  phase controller timing and reset bench
+* ------------------------------------------------------------
+
+* ------------------------------------------------------------ supply
+Vstor  stor 0 {vdd}
+Rstor  stor vstor 20
+
+* ------------------------------------------------------------ device
+Xdut rstn run cm ca cb id1 id2 id3 id4 vstor 0 p1 p2 p3 controller
+
+* ------------------------------------------------------------ bias sinks
+I1  id1 0 0.5u
+I2  id2 0 0.5u
+I3  id3 0 0.5u
+I4  id4 0 0.5u
+
+* ------------------------------------------------------------ stimulus
+* Segments: reset to 0.5 us, free run to 5 us, CA low to 10 us,
+* CM low to 21 us, reset again from 21 us.
+Vrstn  rstn_s 0 pwl(0 0 0.5u 0 0.503u {vdd} 21u {vdd} 21.003u 0)
+Vrun   run_s  0 {vdd}
+Vcm    cm_s   0 pwl(0 {vdd} 10u {vdd} 10.003u 0)
+Vca    ca_s   0 pwl(0 {vdd} 5u {vdd} 5.003u 0 10u 0 10.003u {vdd})
+Vcb    cb_s   0 {vdd}
+Rrstn  rstn_s rstn 1k
+Rrun   run_s  run  1k
+Rcm    cm_s   cm   1k
+Rca    ca_s   ca   1k
+Rcb    cb_s   cb   1k
+Crstn  rstn 0 10f
+Ccm    cm   0 10f
+Cca    ca   0 10f
+Ccb    cb   0 10f
+
+* ------------------------------------------------------------ loads
+* Driver input of two slices and the replica, plus wire
+Cl1  p1 0 70f
+Cl2  p2 0 70f
+Cl3  p3 0 70f
+
+.tran 1n 22u
+.save v(p1) v(p2) v(p3) v(stor) i(Vstor)
+
+.control
+run
+let vd = v(stor)[0]
+let vh = 0.1 * vd
+
+* free run, third cycle
+meas tran t1r when v(p1)=$&vh rise=3
+meas tran t1f when v(p1)=$&vh fall=3
+meas tran t2r when v(p2)=$&vh rise=5
+meas tran t2f when v(p2)=$&vh fall=5
+meas tran t3r when v(p3)=$&vh rise=3
+meas tran t3f when v(p3)=$&vh fall=3
+meas tran t4r when v(p2)=$&vh rise=6
+meas tran t4f when v(p2)=$&vh fall=6
+meas tran t1n when v(p1)=$&vh rise=4
+let t_s1_ns = (t1f - t1r) * 1e9
+let t_s2_ns = (t2f - t2r) * 1e9
+let t_s3_ns = (t3f - t3r) * 1e9
+let t_s4_ns = (t4f - t4r) * 1e9
+let f_max_mhz = 1e-6 / (t1n - t1r)
+echo "t_s1_ns = $&t_s1_ns"
+echo "t_s2_ns = $&t_s2_ns"
+echo "t_s3_ns = $&t_s3_ns"
+echo "t_s4_ns = $&t_s4_ns"
+echo "f_max_mhz = $&f_max_mhz"
+
+* power over whole cycles of the free run
+meas tran i_run avg i(Vstor) from=t1r to=t1n
+let p_ctl_uw = -i_run * vd * 1e6
+echo "p_ctl_uw = $&p_ctl_uw"
+
+* CA low from 5 us: S1 ends on the 95 % timeout
+meas tran ta_r when v(p1)=$&vh rise=1 td=6u
+meas tran ta_f when v(p1)=$&vh fall=1 td=$&ta_r
+let t_timeout95_us = (ta_f - ta_r) * 1e6
+echo "t_timeout95_us = $&t_timeout95_us"
+
+* CM low from 10 us: S1 ends on the fractional-wait timeout
+meas tran tm_r when v(p1)=$&vh rise=1 td=11u
+meas tran tm_f when v(p1)=$&vh fall=1 td=$&tm_r
+let t_timeout_cm_us = (tm_f - tm_r) * 1e6
+echo "t_timeout_cm_us = $&t_timeout_cm_us"
+
+* dead time, least gap between a phase falling and the next rising
+let tv = time
+let active = (v(p1) gt vh) + (v(p2) gt vh) + (v(p3) gt vh)
+let overlap = vecmax(active)
+let n = length(tv)
+let lastoff = 0
+let dead = 1
+let busy = active[0]
+let k = 1
+while k lt n
+  let now = active[k]
+  if (busy gt 0.5) and (now lt 0.5)
+    let lastoff = tv[k]
+  end
+  if (busy lt 0.5) and (now gt 0.5) and (lastoff gt 0)
+    if tv[k] - lastoff lt dead
+      let dead = tv[k] - lastoff
+    end
+  end
+  let busy = now
+  let k = k + 1
+end
+let dead_min_ns = dead * 1e9
+if overlap gt 1.5
+  let dead_min_ns = -1
+end
+echo "dead_min_ns = $&dead_min_ns"
+
+* reset, every phase low while RSTN is low
+meas tran pk1a max v(p1) from=0.05u to=0.5u
+meas tran pk2a max v(p2) from=0.05u to=0.5u
+meas tran pk3a max v(p3) from=0.05u to=0.5u
+meas tran pk1b max v(p1) from=21.1u to=22u
+meas tran pk2b max v(p2) from=21.1u to=22u
+meas tran pk3b max v(p3) from=21.1u to=22u
+meas tran first1 when v(p1)=$&vh rise=1
+meas tran first2 when v(p2)=$&vh rise=1
+let worst = max(max(pk1a, pk2a), max(pk3a, max(pk1b, max(pk2b, pk3b))))
+let reset_ok = (worst lt vh) and (first1 lt first2)
+echo "reset_ok = $&reset_ok"
+.endc
+.end

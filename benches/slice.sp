@@ -1,0 +1,67 @@
+slice -- one pwr_slice at a fixed switching rate
+* ------------------------------------------------------------------
+* slice.sp  slice output impedance and bottom-plate loss
+* ------------------------------------------------------------------
+
+.param share  = 1
+.param vcell  = 0.403
+.param vlocal = 1.15
+.param period = 500n
+.param tphase = 217.5n
+.param tshare = 25n
+.param tdead  = 2.5n
+.param tedge  = 1n
+.csparam tstop  = 12u
+.csparam tfrom  = 4u
+.csparam vcellc = {vcell}
+
+* sources
+Vcell  cellsrc 0 dc {vcell}
+Rcell  cellsrc vcell 1
+Vstor  storsrc 0 dc {vdd}
+Rstor  storsrc vstor 20
+Vloc   locsrc 0 dc {vlocal}
+Rloc   locsrc vloc 50
+Vrun   runsrc 0 dc {vdd}
+Rrun   runsrc run 100
+
+* phases: S1, S2, S3, S4 with dead times
+Vp1 p1src 0 pulse(0 {vdd} {tdead} {tedge} {tedge} {tphase-tedge} {period})
+Vp3 p3src 0 pulse(0 {vdd} {tdead+tphase+tdead+tshare+tdead} {tedge} {tedge} {tphase-tedge} {period})
+Vp2 p2src 0 pulse(0 {vdd*share} {tdead+tphase+tdead} {tedge} {tedge} {tshare-tedge} {period/2})
+Rp1 p1src p1 100
+Rp2 p2src p2 100
+Rp3 p3src p3 100
+
+Xdut vcell vstor vloc 0 p1 p2 p3 run ta ba tb bb pwr_slice
+
+.control
+set num_threads=1
+save v(vcell) v(vstor) v(p2) i(vcell) i(vstor) i(vloc) @d.xdut.dw1a[id] @d.xdut.dw1b[id] @d.xdut.dw2a[id] @d.xdut.dw2b[id]
+tran 0.5n $&tstop 0 0.5n
+
+* output impedance
+meas tran icell avg i(vcell) from=$&tfrom to=$&tstop
+meas tran istor avg i(vstor) from=$&tfrom to=$&tstop
+meas tran vpin avg v(vstor) from=$&tfrom to=$&tstop
+meas tran vin avg v(vcell) from=$&tfrom to=$&tstop
+let iout = -istor
+let rout = (3*vin - vpin)/iout
+let pin = -icell*vin
+let pout = -istor*vpin
+let eff = pout/pin*100
+echo "rout_ohm = $&rout"
+let ioutma = iout*1e3
+echo "iout_ma = $&ioutma"
+echo "slice_eff_pct = $&eff"
+
+* bottom-plate charge drawn outside the share phase, at its source level
+let open = v(p2) lt 0.5
+let q1 = open*(@d.xdut.dw1a[id] + abs(@d.xdut.dw1a[id]))/2 + open*(@d.xdut.dw1b[id] + abs(@d.xdut.dw1b[id]))/2
+let q2 = open*(@d.xdut.dw2a[id] + abs(@d.xdut.dw2a[id]))/2 + open*(@d.xdut.dw2b[id] + abs(@d.xdut.dw2b[id]))/2
+let pbp = vcellc*q1 + 2*vcellc*q2
+meas tran pbp_avg avg pbp from=$&tfrom to=$&tstop
+let bp = pbp_avg*1e6
+echo "bp_loss_uw = $&bp"
+.endc
+.end

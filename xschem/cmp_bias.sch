@@ -1,0 +1,563 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {--------------------------------------------------------
+cmp_bias.sch  self-biased current reference with ready flag
+--------------------------------------------------------} -600 -420 0 0 0.4 0.4 {}
+T {beta multiplier core} -60 -90 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 20 0 0 {name=MP1
+L=1
+W=8.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -10 0 1 {name=l1 lab=VSTOR}
+C {devices/lab_pin.sym} 20 50 0 1 {name=l2 lab=nbias}
+C {devices/lab_pin.sym} 20 20 0 1 {name=l3 lab=VSTOR}
+C {devices/lab_pin.sym} -20 20 0 0 {name=l4 lab=pbias}
+T {W/L 8 keeps VSG near 0.5 V at slow_cold} 110 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 180 0 0 {name=MP2
+L=1
+W=8.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 150 0 1 {name=l5 lab=VSTOR}
+C {devices/lab_pin.sym} 20 210 0 1 {name=l6 lab=pbias}
+C {devices/lab_pin.sym} 20 180 0 1 {name=l7 lab=VSTOR}
+C {devices/lab_pin.sym} -20 180 0 0 {name=l8 lab=pbias}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 340 0 0 {name=MN1
+L=2
+W=1
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 310 0 1 {name=l9 lab=nbias}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l10 lab=VSS}
+C {devices/lab_pin.sym} 20 340 0 1 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} -20 340 0 0 {name=l12 lab=nbias}
+T {4 sink units, 1 uA} 110 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 500 0 0 {name=MN2
+L=2
+W=1
+nf=1
+mult=16
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 470 0 1 {name=l13 lab=pbias}
+C {devices/lab_pin.sym} 20 530 0 1 {name=l14 lab=degen}
+C {devices/lab_pin.sym} 20 500 0 1 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l16 lab=nbias}
+T {16 units, ratio 4 in weak inversion} 110 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 660 0 0 {name=RD
+W=0.35
+L=51.0
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 630 0 1 {name=l17 lab=degen}
+C {devices/lab_pin.sym} 0 690 0 1 {name=l18 lab=VSS}
+C {devices/lab_pin.sym} -20 660 0 0 {name=l19 lab=VSS}
+T {about 48k, sets n Ut ln4 / R = 1 uA} 90 640 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 820 0 0 {name=C1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 0 790 0 1 {name=l20 lab=nbias}
+C {devices/lab_pin.sym} 0 850 0 1 {name=l21 lab=VSS}
+T {wire} 30 810 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 980 0 0 {name=C2 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 0 950 0 1 {name=l22 lab=pbias}
+C {devices/lab_pin.sym} 0 1010 0 1 {name=l23 lab=VSS}
+T {wire} 30 970 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1140 0 0 {name=C3 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 0 1110 0 1 {name=l24 lab=degen}
+C {devices/lab_pin.sym} 0 1170 0 1 {name=l25 lab=VSS}
+T {wire} 30 1130 0 0 0.2 0.2 {}
+T {enable} 460 -90 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 20 0 0 {name=MEP
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 -10 0 1 {name=l26 lab=VSTOR}
+C {devices/lab_pin.sym} 540 50 0 1 {name=l27 lab=ENB}
+C {devices/lab_pin.sym} 540 20 0 1 {name=l28 lab=VSTOR}
+C {devices/lab_pin.sym} 500 20 0 0 {name=l29 lab=EN}
+C {sky130_fd_pr/nfet_01v8.sym} 520 180 0 0 {name=MEN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 150 0 1 {name=l30 lab=ENB}
+C {devices/lab_pin.sym} 540 210 0 1 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} 540 180 0 1 {name=l32 lab=VSS}
+C {devices/lab_pin.sym} 500 180 0 0 {name=l33 lab=EN}
+C {sky130_fd_pr/pfet_01v8.sym} 520 340 0 0 {name=MOFFP
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 310 0 1 {name=l34 lab=VSTOR}
+C {devices/lab_pin.sym} 540 370 0 1 {name=l35 lab=pbias}
+C {devices/lab_pin.sym} 540 340 0 1 {name=l36 lab=VSTOR}
+C {devices/lab_pin.sym} 500 340 0 0 {name=l37 lab=EN}
+T {holds the PMOS side off} 630 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 500 0 0 {name=MOFFN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 470 0 1 {name=l38 lab=nbias}
+C {devices/lab_pin.sym} 540 530 0 1 {name=l39 lab=VSS}
+C {devices/lab_pin.sym} 540 500 0 1 {name=l40 lab=VSS}
+C {devices/lab_pin.sym} 500 500 0 0 {name=l41 lab=ENB}
+T {holds every sink off} 630 480 0 0 0.2 0.2 {}
+C {devices/capa.sym} 520 660 0 0 {name=C4 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 520 630 0 1 {name=l42 lab=ENB}
+C {devices/lab_pin.sym} 520 690 0 1 {name=l43 lab=VSS}
+T {wire} 550 650 0 0 0.2 0.2 {}
+T {start-up} 460 770 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 880 0 0 {name=MSU
+L=20
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 850 0 1 {name=l44 lab=VSTOR}
+C {devices/lab_pin.sym} 540 910 0 1 {name=l45 lab=kick}
+C {devices/lab_pin.sym} 540 880 0 1 {name=l46 lab=VSTOR}
+C {devices/lab_pin.sym} 500 880 0 0 {name=l47 lab=ENB}
+T {weak pull-up, under 0.1 uA once running} 630 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1040 0 0 {name=MSD
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 1010 0 1 {name=l48 lab=kick}
+C {devices/lab_pin.sym} 540 1070 0 1 {name=l49 lab=VSS}
+C {devices/lab_pin.sym} 540 1040 0 1 {name=l50 lab=VSS}
+C {devices/lab_pin.sym} 500 1040 0 0 {name=l51 lab=nbias}
+T {releases the kick once nbias is up} 630 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1200 0 0 {name=MSR
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 1170 0 1 {name=l52 lab=kick}
+C {devices/lab_pin.sym} 540 1230 0 1 {name=l53 lab=VSS}
+C {devices/lab_pin.sym} 540 1200 0 1 {name=l54 lab=VSS}
+C {devices/lab_pin.sym} 500 1200 0 0 {name=l55 lab=ENB}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1360 0 0 {name=MSK
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 1330 0 1 {name=l56 lab=pbias}
+C {devices/lab_pin.sym} 540 1390 0 1 {name=l57 lab=VSS}
+C {devices/lab_pin.sym} 540 1360 0 1 {name=l58 lab=VSS}
+C {devices/lab_pin.sym} 500 1360 0 0 {name=l59 lab=kick}
+T {pulls pbias down out of the zero-current state} 630 1340 0 0 0.2 0.2 {}
+C {devices/capa.sym} 520 1520 0 0 {name=C5 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 520 1490 0 1 {name=l60 lab=kick}
+C {devices/lab_pin.sym} 520 1550 0 1 {name=l61 lab=VSS}
+T {wire} 550 1510 0 0 0.2 0.2 {}
+T {ready flag} 980 -90 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 20 0 0 {name=MOK
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 -10 0 1 {name=l62 lab=VSTOR}
+C {devices/lab_pin.sym} 1060 50 0 1 {name=l63 lab=ramp}
+C {devices/lab_pin.sym} 1060 20 0 1 {name=l64 lab=VSTOR}
+C {devices/lab_pin.sym} 1020 20 0 0 {name=l65 lab=pbias}
+T {quarter copy of the reference current} 1150 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 180 0 0 {name=COK model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 150 0 1 {name=l66 lab=ramp}
+C {devices/lab_pin.sym} 1040 210 0 1 {name=l67 lab=VSS}
+T {0.8 pF, about 1.5 us to the inverter threshold} 1130 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 340 0 0 {name=MOR
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 310 0 1 {name=l68 lab=ramp}
+C {devices/lab_pin.sym} 1060 370 0 1 {name=l69 lab=VSS}
+C {devices/lab_pin.sym} 1060 340 0 1 {name=l70 lab=VSS}
+C {devices/lab_pin.sym} 1020 340 0 0 {name=l71 lab=ENB}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 500 0 0 {name=MI1P
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 470 0 1 {name=l72 lab=VSTOR}
+C {devices/lab_pin.sym} 1060 530 0 1 {name=l73 lab=ready_b}
+C {devices/lab_pin.sym} 1060 500 0 1 {name=l74 lab=VSTOR}
+C {devices/lab_pin.sym} 1020 500 0 0 {name=l75 lab=ramp}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 660 0 0 {name=MI1N
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 630 0 1 {name=l76 lab=ready_b}
+C {devices/lab_pin.sym} 1060 690 0 1 {name=l77 lab=VSS}
+C {devices/lab_pin.sym} 1060 660 0 1 {name=l78 lab=VSS}
+C {devices/lab_pin.sym} 1020 660 0 0 {name=l79 lab=ramp}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 820 0 0 {name=MI2P
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 790 0 1 {name=l80 lab=VSTOR}
+C {devices/lab_pin.sym} 1060 850 0 1 {name=l81 lab=OK}
+C {devices/lab_pin.sym} 1060 820 0 1 {name=l82 lab=VSTOR}
+C {devices/lab_pin.sym} 1020 820 0 0 {name=l83 lab=ready_b}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 980 0 0 {name=MI2N
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 950 0 1 {name=l84 lab=OK}
+C {devices/lab_pin.sym} 1060 1010 0 1 {name=l85 lab=VSS}
+C {devices/lab_pin.sym} 1060 980 0 1 {name=l86 lab=VSS}
+C {devices/lab_pin.sym} 1020 980 0 0 {name=l87 lab=ready_b}
+C {devices/capa.sym} 1040 1140 0 0 {name=C6 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1040 1110 0 1 {name=l88 lab=ready_b}
+C {devices/lab_pin.sym} 1040 1170 0 1 {name=l89 lab=VSS}
+T {wire} 1070 1130 0 0 0.2 0.2 {}
+T {output sinks} 1500 -90 0 0 0.35 0.35 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 20 0 0 {name=MOIB1
+L=2
+W=1
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 -10 0 1 {name=l90 lab=IB1}
+C {devices/lab_pin.sym} 1580 50 0 1 {name=l91 lab=VSS}
+C {devices/lab_pin.sym} 1580 20 0 1 {name=l92 lab=VSS}
+C {devices/lab_pin.sym} 1540 20 0 0 {name=l93 lab=nbias}
+T {1 uA} 1670 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 180 0 0 {name=MOIB2
+L=2
+W=1
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 150 0 1 {name=l94 lab=IB2}
+C {devices/lab_pin.sym} 1580 210 0 1 {name=l95 lab=VSS}
+C {devices/lab_pin.sym} 1580 180 0 1 {name=l96 lab=VSS}
+C {devices/lab_pin.sym} 1540 180 0 0 {name=l97 lab=nbias}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 340 0 0 {name=MOIB3
+L=2
+W=1
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 310 0 1 {name=l98 lab=IB3}
+C {devices/lab_pin.sym} 1580 370 0 1 {name=l99 lab=VSS}
+C {devices/lab_pin.sym} 1580 340 0 1 {name=l100 lab=VSS}
+C {devices/lab_pin.sym} 1540 340 0 0 {name=l101 lab=nbias}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 500 0 0 {name=MOIB4
+L=2
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 470 0 1 {name=l102 lab=IB4}
+C {devices/lab_pin.sym} 1580 530 0 1 {name=l103 lab=VSS}
+C {devices/lab_pin.sym} 1580 500 0 1 {name=l104 lab=VSS}
+C {devices/lab_pin.sym} 1540 500 0 0 {name=l105 lab=nbias}
+T {0.25 uA} 1670 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 660 0 0 {name=MOIB5
+L=2
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 630 0 1 {name=l106 lab=IB5}
+C {devices/lab_pin.sym} 1580 690 0 1 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 1580 660 0 1 {name=l108 lab=VSS}
+C {devices/lab_pin.sym} 1540 660 0 0 {name=l109 lab=nbias}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 820 0 0 {name=MOID1
+L=2
+W=1
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 790 0 1 {name=l110 lab=ID1}
+C {devices/lab_pin.sym} 1580 850 0 1 {name=l111 lab=VSS}
+C {devices/lab_pin.sym} 1580 820 0 1 {name=l112 lab=VSS}
+C {devices/lab_pin.sym} 1540 820 0 0 {name=l113 lab=nbias}
+T {0.5 uA} 1670 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 980 0 0 {name=MOID2
+L=2
+W=1
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 950 0 1 {name=l114 lab=ID2}
+C {devices/lab_pin.sym} 1580 1010 0 1 {name=l115 lab=VSS}
+C {devices/lab_pin.sym} 1580 980 0 1 {name=l116 lab=VSS}
+C {devices/lab_pin.sym} 1540 980 0 0 {name=l117 lab=nbias}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 1140 0 0 {name=MOID3
+L=2
+W=1
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 1110 0 1 {name=l118 lab=ID3}
+C {devices/lab_pin.sym} 1580 1170 0 1 {name=l119 lab=VSS}
+C {devices/lab_pin.sym} 1580 1140 0 1 {name=l120 lab=VSS}
+C {devices/lab_pin.sym} 1540 1140 0 0 {name=l121 lab=nbias}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 1300 0 0 {name=MOID4
+L=2
+W=1
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 1270 0 1 {name=l122 lab=ID4}
+C {devices/lab_pin.sym} 1580 1330 0 1 {name=l123 lab=VSS}
+C {devices/lab_pin.sym} 1580 1300 0 1 {name=l124 lab=VSS}
+C {devices/lab_pin.sym} 1540 1300 0 0 {name=l125 lab=nbias}
+C {devices/ipin.sym} -560 -260 0 0 {name=p1 lab=EN}
+C {devices/opin.sym} -560 -230 0 0 {name=p2 lab=OK}
+C {devices/iopin.sym} -560 -200 0 0 {name=p3 lab=VSTOR}
+C {devices/iopin.sym} -560 -170 0 0 {name=p4 lab=VSS}
+C {devices/iopin.sym} -560 -140 0 0 {name=p5 lab=IB1}
+C {devices/iopin.sym} -560 -110 0 0 {name=p6 lab=IB2}
+C {devices/iopin.sym} -560 -80 0 0 {name=p7 lab=IB3}
+C {devices/iopin.sym} -560 -50 0 0 {name=p8 lab=IB4}
+C {devices/iopin.sym} -560 -20 0 0 {name=p9 lab=IB5}
+C {devices/iopin.sym} -560 10 0 0 {name=p10 lab=ID1}
+C {devices/iopin.sym} -560 40 0 0 {name=p11 lab=ID2}
+C {devices/iopin.sym} -560 70 0 0 {name=p12 lab=ID3}
+C {devices/iopin.sym} -560 100 0 0 {name=p13 lab=ID4}
