@@ -1,46 +1,71 @@
-controller bench, phase durations, timeouts and reset
+controller bench, phase durations, timeouts, dead time and reset
 * ------------------------------------------------------------
-* controller.sp  phase controller timing and reset bench
+* controller.sp  phase controller timing and reset
 * ------------------------------------------------------------
 
-* ------------------------------------------------------------ supply
-Vstor  stor 0 {vdd}
-Rstor  stor vstor 20
+* ------------------------------------------------------------ supplies
+Vstor  stor  0 {vdd}
+Rstor  stor  vstor 20
+Vbias  sbias 0 {vdd}
+Rbias  sbias vbias 20
 
 * ------------------------------------------------------------ device
 Xdut rstn run cm ca cb id1 id2 id3 id4 vstor 0 p1 p2 p3 controller
 
-* ------------------------------------------------------------ bias sinks
-I1  id1 0 0.5u
-I2  id2 0 0.5u
-I3  id3 0 0.5u
-I4  id4 0 0.5u
+* ------------------------------------------------------------ bias block
+* Kept on its own supply so that its current is not counted
+Xbias ben ok vbias 0 ib1 ib2 ib3 ib4 ib5 id1 id2 id3 id4 cmp_bias
+Rben   vbias ben 1k
 
 * ------------------------------------------------------------ stimulus
-* Segments: reset to 0.5 us, free run to 5 us, CA low to 10 us,
-* CM low to 21 us, reset again from 21 us.
-Vrstn  rstn_s 0 pwl(0 0 0.5u 0 0.503u {vdd} 21u {vdd} 21.003u 0)
-Vrun   run_s  0 {vdd}
-Vcm    cm_s   0 pwl(0 {vdd} 10u {vdd} 10.003u 0)
-Vca    ca_s   0 pwl(0 {vdd} 5u {vdd} 5.003u 0 10u 0 10.003u {vdd})
-Vcb    cb_s   0 {vdd}
+* 0 to 0.5 us reset, free run to 5 us, CA low to 10 us, CM low to
+* 21 us, RUN low with CA and CB low to 27 us, reset again from 27 us
+Vrstn  rstn_s 0 pwl(0 0 0.5u 0 0.503u {vdd} 27u {vdd} 27.003u 0)
+Vrun   run_s  0 pwl(0 {vdd} 21u {vdd} 21.003u 0)
+Vcm    cm_s   0 pwl(0 {vdd} 10u {vdd} 10.003u 0 21u 0 21.003u {vdd})
+Vca    ca_s   0 pwl(0 {vdd} 5u {vdd} 5.003u 0 10u 0 10.003u {vdd} 21u {vdd} 21.003u 0)
+Vcb    cb_s   0 pwl(0 {vdd} 21u {vdd} 21.003u 0)
 Rrstn  rstn_s rstn 1k
 Rrun   run_s  run  1k
 Rcm    cm_s   cm   1k
 Rca    ca_s   ca   1k
 Rcb    cb_s   cb   1k
 Crstn  rstn 0 10f
+Crun   run  0 10f
 Ccm    cm   0 10f
 Cca    ca   0 10f
 Ccb    cb   0 10f
 
 * ------------------------------------------------------------ loads
-* Driver input of two slices and the replica, plus wire
-Cl1  p1 0 70f
-Cl2  p2 0 70f
-Cl3  p3 0 70f
+* Gate input of one phase in pwr_slice (NAND with RUN), repeated for
+* both slices and the replica, plus the route across the macro
+.subckt phase_input P RUN VSTOR VSS
+XP1 y P   VSTOR VSTOR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
++ ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 sa=0 sb=0 sd=0
+XP2 y RUN VSTOR VSTOR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
++ ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 sa=0 sb=0 sd=0
+XN1 y P   x VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
++ ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 sa=0 sb=0 sd=0
+XN2 x RUN VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
++ ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 sa=0 sb=0 sd=0
+Cy y VSS 5f
+.ends
 
-.tran 1n 22u
+Xl1a p1 vbias vbias 0 phase_input
+Xl1b p1 vbias vbias 0 phase_input
+Xl1r p1 vbias vbias 0 phase_input
+Xl2a p2 vbias vbias 0 phase_input
+Xl2b p2 vbias vbias 0 phase_input
+Xl2r p2 vbias vbias 0 phase_input
+Xl3a p3 vbias vbias 0 phase_input
+Xl3b p3 vbias vbias 0 phase_input
+Xl3r p3 vbias vbias 0 phase_input
+Cw1    p1 0 {cwire}
+Cw2    p2 0 {cwire}
+Cw3    p3 0 {cwire}
+.param cwire = 250f
+
+.tran 0.2n 28u
 .save v(p1) v(p2) v(p3) v(stor) i(Vstor)
 
 .control
@@ -48,7 +73,7 @@ run
 let vd = v(stor)[0]
 let vh = 0.1 * vd
 
-* free run, third cycle
+* ------------------------------------------------------------ free run
 meas tran t1r when v(p1)=$&vh rise=3
 meas tran t1f when v(p1)=$&vh fall=3
 meas tran t2r when v(p2)=$&vh rise=5
@@ -58,6 +83,7 @@ meas tran t3f when v(p3)=$&vh fall=3
 meas tran t4r when v(p2)=$&vh rise=6
 meas tran t4f when v(p2)=$&vh fall=6
 meas tran t1n when v(p1)=$&vh rise=4
+meas tran t1m when v(p1)=$&vh rise=6
 let t_s1_ns = (t1f - t1r) * 1e9
 let t_s2_ns = (t2f - t2r) * 1e9
 let t_s3_ns = (t3f - t3r) * 1e9
@@ -69,24 +95,32 @@ echo "t_s3_ns = $&t_s3_ns"
 echo "t_s4_ns = $&t_s4_ns"
 echo "f_max_mhz = $&f_max_mhz"
 
-* power over whole cycles of the free run
-meas tran i_run avg i(Vstor) from=t1r to=t1n
+* ------------------------------------------------------------ power
+* Three whole cycles of the free run, load gates included
+meas tran i_run avg i(Vstor) from=$&t1r to=$&t1m
 let p_ctl_uw = -i_run * vd * 1e6
 echo "p_ctl_uw = $&p_ctl_uw"
 
-* CA low from 5 us: S1 ends on the 95 % timeout
+* ------------------------------------------------------------ timeouts
 meas tran ta_r when v(p1)=$&vh rise=1 td=6u
 meas tran ta_f when v(p1)=$&vh fall=1 td=$&ta_r
 let t_timeout95_us = (ta_f - ta_r) * 1e6
 echo "t_timeout95_us = $&t_timeout95_us"
 
-* CM low from 10 us: S1 ends on the fractional-wait timeout
 meas tran tm_r when v(p1)=$&vh rise=1 td=11u
 meas tran tm_f when v(p1)=$&vh fall=1 td=$&tm_r
 let t_timeout_cm_us = (tm_f - tm_r) * 1e6
 echo "t_timeout_cm_us = $&t_timeout_cm_us"
 
-* dead time, least gap between a phase falling and the next rising
+* ------------------------------------------------------------ RUN low
+* CA and CB are low, so a full rate shows that they are ignored
+meas tran tr_a when v(p1)=$&vh rise=2 td=22u
+meas tran tr_b when v(p1)=$&vh rise=4 td=22u
+let f_run_low_mhz = 2e-6 / (tr_b - tr_a)
+echo "f_run_low_mhz = $&f_run_low_mhz"
+
+* ------------------------------------------------------------ dead time
+* Least gap from any phase below 10 % to the next one above 10 %
 let tv = time
 let active = (v(p1) gt vh) + (v(p2) gt vh) + (v(p3) gt vh)
 let overlap = vecmax(active)
@@ -114,13 +148,13 @@ if overlap gt 1.5
 end
 echo "dead_min_ns = $&dead_min_ns"
 
-* reset, every phase low while RSTN is low
+* ------------------------------------------------------------ reset
 meas tran pk1a max v(p1) from=0.05u to=0.5u
 meas tran pk2a max v(p2) from=0.05u to=0.5u
 meas tran pk3a max v(p3) from=0.05u to=0.5u
-meas tran pk1b max v(p1) from=21.1u to=22u
-meas tran pk2b max v(p2) from=21.1u to=22u
-meas tran pk3b max v(p3) from=21.1u to=22u
+meas tran pk1b max v(p1) from=27.1u to=28u
+meas tran pk2b max v(p2) from=27.1u to=28u
+meas tran pk3b max v(p3) from=27.1u to=28u
 meas tran first1 when v(p1)=$&vh rise=1
 meas tran first2 when v(p2)=$&vh rise=1
 let worst = max(max(pk1a, pk2a), max(pk3a, max(pk1b, max(pk2b, pk3b))))

@@ -15,7 +15,7 @@ slice -- one pwr_slice at a fixed switching rate
 .csparam tfrom  = 4u
 .csparam vcellc = {vcell}
 
-* sources
+* supplies
 Vcell  cellsrc 0 dc {vcell}
 Rcell  cellsrc vcell 1
 Vstor  storsrc 0 dc {vdd}
@@ -25,7 +25,7 @@ Rloc   locsrc vloc 50
 Vrun   runsrc 0 dc {vdd}
 Rrun   runsrc run 100
 
-* phases: S1, S2, S3, S4 with dead times
+* phases S1, S2, S3, S4 with dead times
 Vp1 p1src 0 pulse(0 {vdd} {tdead} {tedge} {tedge} {tphase-tedge} {period})
 Vp3 p3src 0 pulse(0 {vdd} {tdead+tphase+tdead+tshare+tdead} {tedge} {tedge} {tphase-tedge} {period})
 Vp2 p2src 0 pulse(0 {vdd*share} {tdead+tphase+tdead} {tedge} {tedge} {tshare-tedge} {period/2})
@@ -37,31 +37,50 @@ Xdut vcell vstor vloc 0 p1 p2 p3 run ta ba tb bb pwr_slice
 
 .control
 set num_threads=1
-save v(vcell) v(vstor) v(p2) i(vcell) i(vstor) i(vloc) @d.xdut.dw1a[id] @d.xdut.dw1b[id] @d.xdut.dw2a[id] @d.xdut.dw2b[id]
+save v(vcell) v(vstor) v(p1) v(p2) v(p3) i(vcell) i(vstor) @d.xdut.dw1a[id] @d.xdut.dw1b[id] @d.xdut.dw2a[id] @d.xdut.dw2b[id]
+
+* ---------------------------------------------------------------- with share pulse
 tran 0.5n $&tstop 0 0.5n
 
-* output impedance
 meas tran icell avg i(vcell) from=$&tfrom to=$&tstop
 meas tran istor avg i(vstor) from=$&tfrom to=$&tstop
 meas tran vpin avg v(vstor) from=$&tfrom to=$&tstop
 meas tran vin avg v(vcell) from=$&tfrom to=$&tstop
-let iout = -istor
+let iin  = -icell
+let iout = istor
 let rout = (3*vin - vpin)/iout
-let pin = -icell*vin
-let pout = -istor*vpin
-let eff = pout/pin*100
-echo "rout_ohm = $&rout"
+let eff  = iout*vpin/(iin*vin)*100
 let ioutma = iout*1e3
+echo "rout_ohm = $&rout"
 echo "iout_ma = $&ioutma"
 echo "slice_eff_pct = $&eff"
 
-* bottom-plate charge drawn outside the share phase, at its source level
-let open = v(p2) lt 0.5
-let q1 = open*(@d.xdut.dw1a[id] + abs(@d.xdut.dw1a[id]))/2 + open*(@d.xdut.dw1b[id] + abs(@d.xdut.dw1b[id]))/2
-let q2 = open*(@d.xdut.dw2a[id] + abs(@d.xdut.dw2a[id]))/2 + open*(@d.xdut.dw2b[id] + abs(@d.xdut.dw2b[id]))/2
+* well charge drawn outside the share phase, at its source level
+let busy = v(p1) gt 0.5*v(vstor) or v(p3) gt 0.5*v(vstor)
+let q1 = busy*(@d.xdut.dw1a[id] + abs(@d.xdut.dw1a[id]) + @d.xdut.dw1b[id] + abs(@d.xdut.dw1b[id]))/2
+let q2 = busy*(@d.xdut.dw2a[id] + abs(@d.xdut.dw2a[id]) + @d.xdut.dw2b[id] + abs(@d.xdut.dw2b[id]))/2
 let pbp = vcellc*q1 + 2*vcellc*q2
-meas tran pbp_avg avg pbp from=$&tfrom to=$&tstop
-let bp = pbp_avg*1e6
-echo "bp_loss_uw = $&bp"
+meas tran pbp_share avg pbp from=$&tfrom to=$&tstop
+let bpshare = pbp_share*1e6
+echo "bp_loss_share_uw = $&bpshare"
+set pbpshare = $&pbp_share
+
+* ---------------------------------------------------------------- share pulse held low
+alterparam share = 0
+reset
+save v(vcell) v(vstor) v(p1) v(p2) v(p3) i(vcell) i(vstor) @d.xdut.dw1a[id] @d.xdut.dw1b[id] @d.xdut.dw2a[id] @d.xdut.dw2b[id]
+tran 0.5n $&tstop 0 0.5n
+
+let busy = v(p1) gt 0.5*v(vstor) or v(p3) gt 0.5*v(vstor)
+let q1 = busy*(@d.xdut.dw1a[id] + abs(@d.xdut.dw1a[id]) + @d.xdut.dw1b[id] + abs(@d.xdut.dw1b[id]))/2
+let q2 = busy*(@d.xdut.dw2a[id] + abs(@d.xdut.dw2a[id]) + @d.xdut.dw2b[id] + abs(@d.xdut.dw2b[id]))/2
+let pbp = vcellc*q1 + 2*vcellc*q2
+meas tran pbp_noshare avg pbp from=$&tfrom to=$&tstop
+meas tran p2_high max v(p2) from=$&tfrom to=$&tstop
+let bpnoshare = pbp_noshare*1e6
+let ratio = $pbpshare/pbp_noshare
+echo "bp_loss_noshare_uw = $&bpnoshare"
+echo "noshare_p2_max_v = $&p2_high"
+echo "bp_ratio = $&ratio"
 .endc
 .end

@@ -1,0 +1,44 @@
+# ----------------------------------------------------------------------
+# Makefile  roltrip build, benches and sign-off
+# ----------------------------------------------------------------------
+
+PYTHON  ?= python3
+CORNER  ?= tt
+CONFIG  := signoff/roltrip.toml
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLIST := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all cell netlist typ step coldstart wake drain slice test signoff clean
+
+all: netlist
+
+# cell model
+cell:
+	$(PYTHON) scripts/cell_fit.py --out spice
+
+# schematics to SPICE
+netlist: $(NETLIST)
+
+build/netlist/%.spice: xschem/%.sch xschem/*.sym | build/netlist
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	  -o build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1
+	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $@
+	grep -q '^\.subckt $* ' $@
+
+build/netlist:
+	mkdir -p $@ $(HOME)/.xschem
+
+# benches, one corner
+typ step coldstart wake drain slice: netlist
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# tests and sign-off
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

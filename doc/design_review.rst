@@ -1,0 +1,129 @@
+====================================
+Roltrip design review
+====================================
+
+1 Scope
+=======
+
+The plan of the macro was reviewed before design work by reviewers who had
+only the requirements and the plan. Each finding below was worked as a
+concrete case, and the plan was fixed before the blocks were drawn. A second
+reading of the plan added the cases R2-1 and R2-2. Severity is serious where
+a locked row or a device limit would fail, and moderate otherwise.
+
+2 Findings
+==========
+
+The following table lists each finding with its failing case, its fix and the
+test or run that covers it. "Open" in the last column means that the covering
+run exists but does not pass yet, and the item stands in the open-item list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Typical, full light, 0.95 V. S1 ended at the first touch of 0.62
+       Vpilot, so the loop held the ripple peak and the mean sat near 378 mV.
+     - serious
+     - CM compares VS, half the cell voltage low-passed at about 0.4 us,
+       so the loop holds the cycle mean.
+     - typ and step print the mean cell voltage and the rate at every
+       corner; rows efficiency_typ, cell_power_full, cell_power_dim.
+   * - DR-2
+     - Every S1 and S3. A 0.15 to 0.3 pF input pair behind a 300 kohm
+       divider still read "charged" from the share level through the
+       minimum state.
+     - serious
+     - CA and CB compare TA/2 with (BA + 0.95 Vcell)/2 behind 30 kohm
+       dividers, across the capacitor.
+     - cmp bench, delay through the dividers from the share level (own
+       row check_delay, 60 ns).
+   * - DR-3
+     - Cold start and wake at slow_cold, 0.85 V. With VLOC at VSTOR the
+       replica's high-side switches stayed near threshold and VLOC never
+       rose.
+     - serious
+     - Bootstrapped replica high-side gates (Vcell + VSTOR from the first
+       cycle). Only the replica switches until VLOC is at least 2.5 Vcell.
+     - replica bench at slow_cold with the cell open; rows cold_start,
+       bias_startup, wake.
+   * - DR-4
+     - P1 with VLOC at 0 V and the controller out of reset. The path VCELL,
+       S1, T1, S6, B2, S4, VSS held one off switch.
+     - serious
+     - S6 gate from VSTOR. The main stage runs only while VLOC is ready.
+     - tests/test_dc_paths.py counts the off switches on every path in
+       every state for pwr_slice and replica.
+   * - DR-5
+     - 7 to 13 % light, 0.95 V. The controller ran while 3 Voc was below
+       storage, and 25 to 120 uA flowed back into the cell.
+     - serious
+     - Running needs CE (1.86 Vpilot above VSTOR, with hysteresis).
+     - own row drain_dim at light 0.1 and 0.15, every corner.
+   * - DR-6
+     - control_power at typical. Counting only the replica's own loss hid
+       up to 18 uW.
+     - serious
+     - The row counts everything except the power stage, the replica's
+       whole input included. S6 moved to VSTOR.
+     - typ prints p_ctrl_uw and each component from the supply straps.
+   * - DR-7
+     - Every landing. About 2400 us of whole-circuit time at about 9 s per
+       us exceeds the CI budget.
+     - serious
+     - CPU time per simulated us measured on the first whole netlist,
+       bench lengths trimmed, KLU, only measured nodes saved.
+     - README, section on simulation time; CI log.
+   * - DR-8
+     - efficiency_typ on the extracted slice. A 2 % bottom-plate ratio
+       costs 6 to 7 points with sharing.
+     - serious
+     - 6.5 points budgeted. The capacitor unit was measured before the
+       stage was sized.
+     - capunit bench; slice bench (bp_loss_share_uw, bp_loss_noshare_uw);
+       row efficiency_typ.
+   * - DR-9
+     - 30 % light, 0.85 V. One 0.5 us timeout forced 0.8 to 1.2 MHz where
+       0.36 MHz is needed.
+     - moderate
+     - Two timeouts, about 0.5 us for the 95 % checks and 2.5 us for the
+       fractional wait.
+     - controller bench (t_timeout95_us, t_timeout_cm_us); step prints
+       the dim rate.
+   * - DR-10
+     - Typical, full light. 50 mV of ripple needs about 7 nF of input
+       decoupling.
+     - moderate
+     - MIM decoupling in each slice, 3.5 nF per slice.
+     - typ prints vcell_ripple_mv.
+   * - DR-11
+     - Start-up with the cell at Voc. 3 Voc is 1.96 V, above the 1.95 V
+       limit of the 1.8 V devices.
+     - moderate
+     - The replica's output switches stay open above about 1.75 V.
+     - own rows vloc_limit_cold and vloc_limit_wake, every corner.
+   * - R2-1
+     - Wake after a settled power-down. After 15 us of power-down the
+       flying capacitors, VLOC and the bias nodes still hold their running
+       charge, so the bench does not show a real wake from a long
+       power-down.
+     - serious
+     - The wake bench takes its operating point in power-down with the
+       light on, so every node starts settled, and then releases PD.
+     - wake bench; row wake.
+   * - R2-2
+     - Cold start and wake. The 7 nF decoupling passes through the 90 %
+       band before the controller starts, so a first-crossing t90 can pass
+       while the converter drops out afterwards.
+     - serious
+     - t90 is the time after which the cycle-averaged cell power stays at
+       or above 90 % to the end of the run, held for at least 10 cycles
+       (cold start) or 5 cycles (wake); otherwise the measurement fails.
+     - scripts/measure.py, settle mode, with its tests in
+       tests/test_measure.py; rows cold_start and wake.
