@@ -16,6 +16,7 @@ Vstor  storsrc 0 dc {vdd}
 Rstor  storsrc stornode 20
 Rpd    pdnode 0 1k
 
+.include spice/roltrip.spice
 Xtop cellnode pilotnode stornode 0 pdnode roltrip
 
 .control

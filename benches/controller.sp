@@ -65,7 +65,7 @@ Cw2    p2 0 {cwire}
 Cw3    p3 0 {cwire}
 .param cwire = 250f
 
-.tran 0.2n 28u
+.tran 1n 28u
 .save v(p1) v(p2) v(p3) v(stor) i(Vstor)
 
 .control
@@ -120,32 +120,27 @@ let f_run_low_mhz = 2e-6 / (tr_b - tr_a)
 echo "f_run_low_mhz = $&f_run_low_mhz"
 
 * ------------------------------------------------------------ dead time
-* Least gap from any phase below 10 % to the next one above 10 %
-let tv = time
-let active = (v(p1) gt vh) + (v(p2) gt vh) + (v(p3) gt vh)
-let overlap = vecmax(active)
-let n = length(tv)
-let lastoff = 0
+* Gap from one phase below 10 % to the next above 10 %, in a free-run
+* cycle, a timeout cycle and a RUN-low cycle (negative is overlap)
 let dead = 1
-let busy = active[0]
-let k = 1
-while k lt n
-  let now = active[k]
-  if (busy gt 0.5) and (now lt 0.5)
-    let lastoff = tv[k]
-  end
-  if (busy lt 0.5) and (now gt 0.5) and (lastoff gt 0)
-    if tv[k] - lastoff lt dead
-      let dead = tv[k] - lastoff
-    end
-  end
-  let busy = now
-  let k = k + 1
+foreach from 0.9u 11u 22u
+  meas tran e1r when v(p1)=$&vh rise=2 td=$from
+  meas tran e1f when v(p1)=$&vh fall=1 td=$&e1r
+  meas tran e2r when v(p2)=$&vh rise=1 td=$&e1r
+  meas tran e2f when v(p2)=$&vh fall=1 td=$&e2r
+  meas tran e3r when v(p3)=$&vh rise=1 td=$&e2r
+  meas tran e3f when v(p3)=$&vh fall=1 td=$&e3r
+  meas tran e4r when v(p2)=$&vh rise=1 td=$&e3r
+  meas tran e4f when v(p2)=$&vh fall=1 td=$&e4r
+  meas tran e5r when v(p1)=$&vh rise=1 td=$&e4r
+  let gaps = vector(4)
+  let gaps[0] = e2r - e1f
+  let gaps[1] = e3r - e2f
+  let gaps[2] = e4r - e3f
+  let gaps[3] = e5r - e4f
+  let dead = min(dead, vecmin(gaps))
 end
 let dead_min_ns = dead * 1e9
-if overlap gt 1.5
-  let dead_min_ns = -1
-end
 echo "dead_min_ns = $&dead_min_ns"
 
 * ------------------------------------------------------------ reset

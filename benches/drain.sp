@@ -19,6 +19,7 @@ Rstor  storsrc stornode 20
 Vpd pdsrc 0 dc {vdd*pd}
 Rpd pdsrc pdnode 1k
 
+.include spice/roltrip.spice
 Xtop cellnode pilotnode stornode 0 pdnode roltrip
 
 .control

@@ -14,6 +14,7 @@ slice -- one pwr_slice at a fixed switching rate
 .csparam tstop  = 12u
 .csparam tfrom  = 4u
 .csparam vcellc = {vcell}
+.csparam tend1  = {10u + tdead + tphase - tedge}
 
 * supplies
 Vcell  cellsrc 0 dc {vcell}
@@ -37,7 +38,7 @@ Xdut vcell vstor vloc 0 p1 p2 p3 run ta ba tb bb pwr_slice
 
 .control
 set num_threads=1
-save v(vcell) v(vstor) v(p1) v(p2) v(p3) i(vcell) i(vstor) @d.xdut.dw1a[id] @d.xdut.dw1b[id] @d.xdut.dw2a[id] @d.xdut.dw2b[id]
+save v(vcell) v(vstor) v(p1) v(p2) v(p3) v(ta) v(ba) i(vcell) i(vstor) @d.xdut.dw1a[id] @d.xdut.dw1b[id] @d.xdut.dw2a[id] @d.xdut.dw2b[id]
 
 * ---------------------------------------------------------------- with share pulse
 tran 0.5n $&tstop 0 0.5n
@@ -54,6 +55,13 @@ let ioutma = iout*1e3
 echo "rout_ohm = $&rout"
 echo "iout_ma = $&ioutma"
 echo "slice_eff_pct = $&eff"
+
+* charge of C1A at the end of its P1, against the cell voltage
+meas tran ta1 find v(ta) at=$&tend1
+meas tran ba1 find v(ba) at=$&tend1
+meas tran vc1 find v(vcell) at=$&tend1
+let charge = (ta1 - ba1)/vc1*100
+echo "charge_pct = $&charge"
 
 * well charge drawn outside the share phase, at its source level
 let busy = v(p1) gt 0.5*v(vstor) or v(p3) gt 0.5*v(vstor)

@@ -21,6 +21,7 @@ Rstor  storsrc stornode 20
 Vpd pdsrc 0 pwl(0 {vdd} {tfree} {vdd} {tfree+2n} {vdd*pd})
 Rpd pdsrc pdnode 1k
 
+.include spice/roltrip.spice
 Xtop cellnode pilotnode stornode 0 pdnode roltrip
 
 * ---------------------------------------------------------------- near the operating point
@@ -29,7 +30,7 @@ Xtop cellnode pilotnode stornode 0 pdnode roltrip
 .control
 set num_threads=1
 option klu
-save v(cellnode) i(vicell) v(storsrc) i(vstor) v(xtop.p1) v(xtop.vloc)
+save v(cellnode) i(vicell) v(storsrc) v(stornode) i(vstor) v(xtop.p1) v(xtop.vloc)
 + @r.xtop.rw_cell_rep[i] @r.xtop.rw_stor_rep[i] @r.xtop.rw_cell_sen[i] @r.xtop.rw_stor_sen[i]
 + @r.xtop.rw_stor_ctl[i] @r.xtop.rw_stor_cmp[i] @r.xtop.rw_stor_bias[i] @r.xtop.rw_stor_su[i]
 tran 1n $&tstop 0 2n

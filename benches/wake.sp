@@ -20,6 +20,7 @@ Rstor  storsrc stornode 20
 Vpd pdsrc 0 pwl(0 {vdd} {trel} {vdd} {trel+2n} 0)
 Rpd pdsrc pdnode 1k
 
+.include spice/roltrip.spice
 Xtop cellnode pilotnode stornode 0 pdnode roltrip
 
 .control

@@ -148,16 +148,17 @@ def test_netlist_without_switches_fails(tmp_path):
 #  Switch blocks
 # ------------------------------------------------------------------------
 
-@pytest.mark.parametrize("block", ["pwr_slice", "replica"])
-def test_switch_block(block):
+@pytest.mark.parametrize("block, states", [("pwr_slice", "switch_states.json"),
+                                           ("replica", "replica_states.json")])
+def test_switch_block(block, states):
     netlist = os.path.join(ROOT, "build", "netlist", f"{block}.spice")
     assert os.path.isfile(netlist), f"{netlist} is missing; netlist the xschem sheets first"
-    args = [netlist, case("switch_states.json")]
+    args = [netlist, case(states)]
     well_model = os.path.join(ROOT, "spice", "nwell.spice")
     if os.path.isfile(well_model):
         args += ["--include", well_model]
     result, lines = run(*args)
     assert result.returncode == 0, result.stdout + result.stderr
-    states = json.load(open(case("switch_states.json")))["states"]
-    assert set(lines) == set(states)
+    table = json.load(open(case(states)))["states"]
+    assert set(lines) == set(table)
     assert all(count >= 2 for count, _ in lines.values())

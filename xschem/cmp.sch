@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 20 -10 0 1 {name=l1 lab=VSTOR}
 C {devices/lab_pin.sym} 20 50 0 1 {name=l2 lab=pbias}
 C {devices/lab_pin.sym} 20 20 0 1 {name=l3 lab=VSTOR}
 C {devices/lab_pin.sym} -20 20 0 0 {name=l4 lab=pbias}
-T {bias diode, sets the 1:1 mirror} 110 0 0 0 0.2 0.2 {}
+T {diode, one unit of IB} 110 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 180 0 0 {name=MS
 L=0.15
 W=1
@@ -110,7 +110,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 20 0 0 {name=MT
 L=1
 W=8
 nf=1
-mult=3
+mult=12
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 540 -10 0 1 {name=l23 lab=VSTOR}
 C {devices/lab_pin.sym} 540 50 0 1 {name=l24 lab=tail}
 C {devices/lab_pin.sym} 540 20 0 1 {name=l25 lab=VSTOR}
 C {devices/lab_pin.sym} 500 20 0 0 {name=l26 lab=pbias}
-T {tail, 3x IB for slew on stage1} 630 0 0 0 0.2 0.2 {}
+T {12 units, 3 uA at 0.25 uA IB} 630 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 180 0 0 {name=M1
 L=4
 W=60
@@ -165,7 +165,7 @@ C {devices/lab_pin.sym} 500 340 0 0 {name=l34 lab=INN}
 T {matched to M1} 630 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 500 0 0 {name=M3
 L=0.5
-W=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -181,10 +181,10 @@ C {devices/lab_pin.sym} 540 470 0 1 {name=l35 lab=load}
 C {devices/lab_pin.sym} 540 530 0 1 {name=l36 lab=VSS}
 C {devices/lab_pin.sym} 540 500 0 1 {name=l37 lab=VSS}
 C {devices/lab_pin.sym} 500 500 0 0 {name=l38 lab=load}
-T {wide load keeps the pair drain low for 0.1 V input} 630 480 0 0 0.2 0.2 {}
+T {W 8 keeps VGS low, so the pair keeps VSD at low common mode} 630 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 660 0 0 {name=M4
 L=0.5
-W=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -219,25 +219,6 @@ C {devices/lab_pin.sym} 540 850 0 1 {name=l44 lab=VSS}
 C {devices/lab_pin.sym} 540 820 0 1 {name=l45 lab=VSS}
 C {devices/lab_pin.sym} 500 820 0 0 {name=l46 lab=ENB}
 T {parks stage1 while disabled} 630 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 980 0 0 {name=MC
-L=1
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 540 950 0 1 {name=l47 lab=tail}
-C {devices/lab_pin.sym} 540 1010 0 1 {name=l48 lab=stage1}
-C {devices/lab_pin.sym} 540 980 0 1 {name=l49 lab=VSS}
-C {devices/lab_pin.sym} 500 980 0 0 {name=l50 lab=tail}
-T {clamps the low swing of stage1 from the tail, so no extra supply current} 630 960 0 0 0.2 0.2 {}
 C {devices/capa.sym} 520 1140 0 0 {name=C2 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 520 1110 0 1 {name=l51 lab=tail}
 C {devices/lab_pin.sym} 520 1170 0 1 {name=l52 lab=VSS}
@@ -251,7 +232,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 20 0 0 {name=M6
 L=1
 W=8
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -265,7 +246,7 @@ C {devices/lab_pin.sym} 1060 -10 0 1 {name=l55 lab=VSTOR}
 C {devices/lab_pin.sym} 1060 50 0 1 {name=l56 lab=stage2}
 C {devices/lab_pin.sym} 1060 20 0 1 {name=l57 lab=VSTOR}
 C {devices/lab_pin.sym} 1020 20 0 0 {name=l58 lab=pbias}
-T {1x IB} 1150 0 0 0 0.2 0.2 {}
+T {2 units, 0.5 uA pull-up sets the stage2 rise} 1150 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 180 0 0 {name=M5
 L=0.5
 W=2
@@ -462,6 +443,49 @@ C {devices/capa.sym} 1560 1460 0 0 {name=C6 value=2f footprint=1206 device="wire
 C {devices/lab_pin.sym} 1560 1430 0 1 {name=l103 lab=masked}
 C {devices/lab_pin.sym} 1560 1490 0 1 {name=l104 lab=VSS}
 T {wire} 1590 1450 0 0 0.2 0.2 {}
+T {input hysteresis} 2020 -90 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 20 0 0 {name=MH1
+L=1.3
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2100 -10 0 1 {name=l201 lab=VSTOR}
+C {devices/lab_pin.sym} 2100 50 0 1 {name=l202 lab=hyst}
+C {devices/lab_pin.sym} 2100 20 0 1 {name=l203 lab=VSTOR}
+C {devices/lab_pin.sym} 2060 20 0 0 {name=l204 lab=pbias}
+T {IB/25, about 5 nA in CE; 2 mV on the 370k pilot tap, 0.3 mV on a 30k plate tap} 2190 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 180 0 0 {name=MH2
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2100 150 0 1 {name=l205 lab=hyst}
+C {devices/lab_pin.sym} 2100 210 0 1 {name=l206 lab=INP}
+C {devices/lab_pin.sym} 2100 180 0 1 {name=l207 lab=VSTOR}
+C {devices/lab_pin.sym} 2060 180 0 0 {name=l208 lab=masked}
+T {feeds INP while OUT is high} 2190 160 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2080 340 0 0 {name=C7 value=1f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2080 310 0 1 {name=l209 lab=hyst}
+C {devices/lab_pin.sym} 2080 370 0 1 {name=l210 lab=VSS}
+T {wire} 2110 330 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -560 -260 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -560 -230 0 0 {name=p2 lab=INN}
 C {devices/opin.sym} -560 -200 0 0 {name=p3 lab=OUT}

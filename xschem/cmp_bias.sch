@@ -339,7 +339,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1060 630 0 1 {name=l76 lab=ready_b}
-C {devices/lab_pin.sym} 1060 690 0 1 {name=l77 lab=VSS}
+C {devices/lab_pin.sym} 1060 690 0 1 {name=l77 lab=nand}
 C {devices/lab_pin.sym} 1060 660 0 1 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} 1020 660 0 0 {name=l79 lab=ramp}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 820 0 0 {name=MI2P
@@ -387,7 +387,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 20 0 0 {name=MOIB1
 L=2
 W=1
 nf=1
-mult=4
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -401,12 +401,12 @@ C {devices/lab_pin.sym} 1580 -10 0 1 {name=l90 lab=IB1}
 C {devices/lab_pin.sym} 1580 50 0 1 {name=l91 lab=VSS}
 C {devices/lab_pin.sym} 1580 20 0 1 {name=l92 lab=VSS}
 C {devices/lab_pin.sym} 1540 20 0 0 {name=l93 lab=nbias}
-T {1 uA} 1670 0 0 0 0.2 0.2 {}
+T {0.25 uA, one unit} 1670 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 180 0 0 {name=MOIB2
 L=2
 W=1
 nf=1
-mult=4
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -424,7 +424,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 340 0 0 {name=MOIB3
 L=2
 W=1
 nf=1
-mult=4
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -453,10 +453,10 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1580 470 0 1 {name=l102 lab=IB4}
-C {devices/lab_pin.sym} 1580 530 0 1 {name=l103 lab=VSS}
+C {devices/lab_pin.sym} 1580 530 0 1 {name=l103 lab=ib4_s}
 C {devices/lab_pin.sym} 1580 500 0 1 {name=l104 lab=VSS}
 C {devices/lab_pin.sym} 1540 500 0 0 {name=l105 lab=nbias}
-T {0.25 uA} 1670 480 0 0 0.2 0.2 {}
+T {two units in series, about 0.125 uA for CE and CL} 1670 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 660 0 0 {name=MOIB5
 L=2
 W=1
@@ -472,7 +472,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1580 630 0 1 {name=l106 lab=IB5}
-C {devices/lab_pin.sym} 1580 690 0 1 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 1580 690 0 1 {name=l107 lab=ib5_s}
 C {devices/lab_pin.sym} 1580 660 0 1 {name=l108 lab=VSS}
 C {devices/lab_pin.sym} 1540 660 0 0 {name=l109 lab=nbias}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 820 0 0 {name=MOID1
@@ -548,6 +548,154 @@ C {devices/lab_pin.sym} 1580 1270 0 1 {name=l122 lab=ID4}
 C {devices/lab_pin.sym} 1580 1330 0 1 {name=l123 lab=VSS}
 C {devices/lab_pin.sym} 1580 1300 0 1 {name=l124 lab=VSS}
 C {devices/lab_pin.sym} 1540 1300 0 0 {name=l125 lab=nbias}
+T {output sinks, half units} 2020 -90 0 0 0.35 0.35 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 20 0 0 {name=MOIB4S
+L=2
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2100 -10 0 1 {name=l300 lab=ib4_s}
+C {devices/lab_pin.sym} 2100 50 0 1 {name=l301 lab=VSS}
+C {devices/lab_pin.sym} 2100 20 0 1 {name=l302 lab=VSS}
+C {devices/lab_pin.sym} 2060 20 0 0 {name=l303 lab=nbias}
+T {lower half of the IB4 stack} 2190 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 180 0 0 {name=MOIB5S
+L=2
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2100 150 0 1 {name=l304 lab=ib5_s}
+C {devices/lab_pin.sym} 2100 210 0 1 {name=l305 lab=VSS}
+C {devices/lab_pin.sym} 2100 180 0 1 {name=l306 lab=VSS}
+C {devices/lab_pin.sym} 2060 180 0 0 {name=l307 lab=nbias}
+T {lower half of the IB5 stack} 2190 160 0 0 0.2 0.2 {}
+T {level check} 2540 -90 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 20 0 0 {name=MLP
+L=1
+W=2.2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 -10 0 1 {name=l310 lab=VSTOR}
+C {devices/lab_pin.sym} 2620 50 0 1 {name=l311 lab=level}
+C {devices/lab_pin.sym} 2620 20 0 1 {name=l312 lab=VSTOR}
+C {devices/lab_pin.sym} 2580 20 0 0 {name=l313 lab=pbias}
+T {0.275 of the PMOS current, 10 % above the sink copy} 2710 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 180 0 0 {name=MLN
+L=2
+W=1
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 150 0 1 {name=l314 lab=level}
+C {devices/lab_pin.sym} 2620 210 0 1 {name=l315 lab=degen2}
+C {devices/lab_pin.sym} 2620 180 0 1 {name=l316 lab=VSS}
+C {devices/lab_pin.sym} 2580 180 0 0 {name=l317 lab=nbias}
+T {quarter copy of MN2 and RD} 2710 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2600 340 0 0 {name=RL
+W=0.35
+L=204.7
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2600 310 0 1 {name=l318 lab=degen2}
+C {devices/lab_pin.sym} 2600 370 0 1 {name=l319 lab=VSS}
+C {devices/lab_pin.sym} 2580 340 0 0 {name=l320 lab=VSS}
+T {4 RD. Below the operating point the degenerated copy sinks more than the PMOS copy, so level stays low until the loop has settled} 2690 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 500 0 0 {name=MLR
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 470 0 1 {name=l321 lab=level}
+C {devices/lab_pin.sym} 2620 530 0 1 {name=l322 lab=VSS}
+C {devices/lab_pin.sym} 2620 500 0 1 {name=l323 lab=VSS}
+C {devices/lab_pin.sym} 2580 500 0 0 {name=l324 lab=ENB}
+T {holds level low while disabled} 2710 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 660 0 0 {name=MI1P2
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 630 0 1 {name=l325 lab=VSTOR}
+C {devices/lab_pin.sym} 2620 690 0 1 {name=l326 lab=ready_b}
+C {devices/lab_pin.sym} 2620 660 0 1 {name=l327 lab=VSTOR}
+C {devices/lab_pin.sym} 2580 660 0 0 {name=l328 lab=level}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 820 0 0 {name=MI1N2
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 790 0 1 {name=l329 lab=nand}
+C {devices/lab_pin.sym} 2620 850 0 1 {name=l330 lab=VSS}
+C {devices/lab_pin.sym} 2620 820 0 1 {name=l331 lab=VSS}
+C {devices/lab_pin.sym} 2580 820 0 0 {name=l332 lab=level}
+T {OK needs the ramp delay and the level} 2710 800 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2600 980 0 0 {name=C7 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2600 950 0 1 {name=l333 lab=level}
+C {devices/lab_pin.sym} 2600 1010 0 1 {name=l334 lab=VSS}
+T {wire} 2630 970 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -560 -260 0 0 {name=p1 lab=EN}
 C {devices/opin.sym} -560 -230 0 0 {name=p2 lab=OK}
 C {devices/iopin.sym} -560 -200 0 0 {name=p3 lab=VSTOR}

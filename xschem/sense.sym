@@ -10,9 +10,9 @@ E {}
 T {----------------------------------------
 sense.sym  resistive dividers and cell-voltage filter
 ----------------------------------------} -130 -190 0 0 0.2 0.2 {}
-P 4 5 -100 -100 100 -100 100 100 -100 100 -100 -100 {}
+P 4 5 -100 -100 100 -100 100 120 -100 120 -100 -100 {}
 T {@symname} -40 -130 0 0 0.3 0.3 {}
-T {@name} -40 105 0 0 0.2 0.2 {}
+T {@name} -40 125 0 0 0.2 0.2 {}
 B 5 -122.5 -82.5 -117.5 -77.5 {name=VCELL dir=in}
 L 4 -120 -80 -100 -80 {}
 T {VCELL} -95 -86 0 0 0.2 0.2 {}
@@ -64,3 +64,6 @@ T {VE} 95 54 0 1 0.2 0.2 {}
 B 5 117.5 77.5 122.5 82.5 {name=VL dir=out}
 L 4 120 80 100 80 {}
 T {VL} 95 74 0 1 0.2 0.2 {}
+B 5 117.5 97.5 122.5 102.5 {name=VSS dir=inout}
+L 4 120 100 100 100 {}
+T {VSS} 95 94 0 1 0.2 0.2 {}

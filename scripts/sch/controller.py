@@ -212,14 +212,14 @@ def handover(sheet, index, source, target, stages, length):
 
 PARAMETERS = {
     "d1_length":   1000,
-    "d1_cap":      (6.0, 4.0),
+    "d1_cap":      (6.0, 2.4),
     "d2_length":   500,
-    "d2_cap":      (3.0, 3.0),
+    "d2_cap":      (3.0, 1.5),
     "t95_length":  1000,
-    "t95_cap":     (10.0, 10.0),
+    "t95_cap":     (10.0, 7.8),
     "tcm_length":  1000,
-    "tcm_cap":     (20.0, 20.0),
-    "hand_stages": 2,
+    "tcm_cap":     (22.0, 20.0),
+    "hand_stages": 4,
     "hand_length": 0.35,
 }
 
@@ -296,8 +296,8 @@ def controller(parameters=PARAMETERS):
 
     sheet.section("output buffers")
     for phase in (1, 2, 3):
-        sheet.inv(f"MIP{phase}A", f"p{phase}i", f"p{phase}b", wp=0.84)
-        sheet.inv(f"MIP{phase}B", f"p{phase}b", f"P{phase}", wn=1.2, wp=2.5,
+        sheet.inv(f"MIP{phase}A", f"p{phase}i", f"p{phase}b", wn=0.84, wp=1.68)
+        sheet.inv(f"MIP{phase}B", f"p{phase}b", f"P{phase}", wn=2.4, wp=5,
                   note="drives about 0.3 pF of route and inputs")
         sheet.wire(f"p{phase}i")
         sheet.wire(f"p{phase}b")
