@@ -41,7 +41,7 @@ XL9 D9 VSTOR VSS load
 VH   HALF 0 {vdd/2}
 
 .tran 2n 22u
-.save v(OK) v(EN) v(HALF) i(VST) i(VM1) i(VM4) i(VM6)
+.save v(OK) v(EN) v(HALF) v(xdut.level) i(VST) i(VM1) i(VM4) i(VM6)
 
 .control
 run
@@ -66,9 +66,19 @@ let high = 1.1*ib1
 meas tran tlow when i(VM1)=low cross=last
 meas tran peak max i(VM1) from=2u to=22u
 meas tran tok when v(OK)=v(HALF) rise=1
+meas tran tlevel when v(xdut.level)=v(HALF) rise=1 from=2u
+meas tran level_end find v(xdut.level) at=21u
 let bias_start_us = (tlow-2.001u)*1e6
 let ok_delay_us = (tok-2.001u)*1e6
+let level_delay_us = (tlevel-2.001u)*1e6
 let overshoot_pct = (peak/ib1-1)*100
+
+* ------------------------------------------------------------ ready flag
+* OK must come after the bias has settled to within 10 % of its final
+* value. The level check alone trips on the rising edge, before the
+* overshoot has died away, so its own margin is printed as well.
+let ok_margin_us = ok_delay_us - bias_start_us
+let level_margin_us = level_delay_us - bias_start_us
 
 echo "i_off_na = $&i_off_na"
 echo "i_ib1_ua = $&i_ib1_ua"
@@ -78,5 +88,9 @@ echo "i_total_ua = $&i_total_ua"
 echo "bias_start_us = $&bias_start_us"
 echo "ok_delay_us = $&ok_delay_us"
 echo "overshoot_pct = $&overshoot_pct"
+echo "level_delay_us = $&level_delay_us"
+echo "level_margin_us = $&level_margin_us"
+echo "ok_margin_us = $&ok_margin_us"
+echo "level_end_v = $&level_end"
 .endc
 .end

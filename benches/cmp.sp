@@ -16,7 +16,7 @@ RCL  CELLS  VCELL 50
 VPL  PILOTS 0 {vcell/0.62}
 RPL  PILOTS VPILOT 1k
 VLC  VLOC   0 1.1
-VEN  ENS    0 {vdd}
+VEN  ENS    0 PWL(0 0 1u 0 1.002u {vdd})
 REN  ENS    EN 1k
 CEN  EN     0 5f
 
@@ -63,9 +63,11 @@ if delay_fall_ns gt delay_ns
 end
 
 * ------------------------------------------------------------ currents
+meas tran icmpoff avg i(VCP) from=0.5u to=0.95u
 meas tran icmp avg i(VCP) from=2.5u to=2.95u
 meas tran istor avg i(VST) from=2.5u to=2.95u
 let i_cmp_ua = -icmp*1e6
+let i_cmp_off_na = -icmpoff*1e9
 let i_sense_stor_ua = -istor*1e6
 
 echo "delay_ns = $&delay_ns"
@@ -73,5 +75,6 @@ echo "delay_fall_ns = $&delay_fall_ns"
 echo "delay_max_ns = $&delay_max_ns"
 echo "i_cmp_ua = $&i_cmp_ua"
 echo "i_sense_stor_ua = $&i_sense_stor_ua"
+echo "i_cmp_off_na = $&i_cmp_off_na"
 .endc
 .end

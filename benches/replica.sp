@@ -38,19 +38,20 @@ Rp3 p3src p3 100
 * replica supply currents
 Vmcell vcell cellrep 0
 Vmstor vstor storrep 0
+Vmloc  vloc vlocload 0
 
 Xdut cellrep vloc storrep 0 p1 p2 p3 replica
 
 * main stage as the VLOC load
-Xslice1 vcell vstor vloc 0 p1 p2 p3 run ta1 ba1 tb1 bb1 pwr_slice
-Xslice2 vcell vstor vloc 0 p1 p2 p3 run ta2 ba2 tb2 bb2 pwr_slice
+Xslice1 vcell vstor vlocload 0 p1 p2 p3 run ta1 ba1 tb1 bb1 pwr_slice
+Xslice2 vcell vstor vlocload 0 p1 p2 p3 run ta2 ba2 tb2 bb2 pwr_slice
 
 * VLOC starts at VSTOR, where the backup switch holds it
 .ic v(vloc)={vdd}
 
 .control
 set num_threads=1
-save v(vloc) v(vcell) v(vstor) v(xdut.gh1) v(xdut.gh3) i(vmcell) i(vmstor)
+save v(vloc) v(vcell) v(vstor) v(xdut.gh1) v(xdut.gh3) i(vmcell) i(vmstor) i(vmloc)
 tran 0.5n $&tstop 0 0.5n
 
 * ---------------------------------------------------------------- VLOC level and start
@@ -94,6 +95,9 @@ let prep = (pc + ps)*1e6
 let pstoru = ps*1e6
 echo "p_rep_uw = $&prep"
 echo "p_rep_stor_uw = $&pstoru"
+meas tran iload avg i(vmloc) from=$&tfrom to=$&tstop
+let iloadu = iload*1e6
+echo "i_load_ua = $&iloadu"
 meas tran vcell_mean avg v(vcell) from=$&tfrom to=$&tstop
 echo "vcell_v = $&vcell_mean"
 .endc

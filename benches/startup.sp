@@ -17,6 +17,7 @@ Rpil   pil vpilot 1meg
 
 * ------------------------------------------------------------ VLOC
 * Hold and gate load, and a replica-like charging current from 35 us
+* that leaves VLOC above VSTOR when CE falls at 45 us
 Cloc   vloc 0 100p
 Irep   0 vloc pwl(0 0 35u 0 35.01u 10u 43u 10u 43.01u 0)
 .ic v(vloc)=0
@@ -42,7 +43,7 @@ Crstn  rstn 0 30f
 Crun   run  0 30f
 
 .tran 5n 48u
-.save v(stor) v(vpilot) v(vloc) v(enb) v(enc) v(rstn) v(run) v(xdut.vmax) i(Vstor)
+.save v(stor) v(vpilot) v(vloc) v(enb) v(enc) v(rstn) v(run) v(xdut.vmax) v(xdut.bkg) i(Vstor)
 
 .control
 run
@@ -72,14 +73,18 @@ echo "t_backup_us = $&t_backup_us"
 meas tran vloc_run find v(vloc) at=40u
 echo "vloc_run_v = $&vloc_run"
 
-* well never forward-biased
-let fwd_stor = vecmax(v(stor) - v(xdut.vmax))
-let fwd_loc = vecmax(v(vloc) - v(xdut.vmax))
-let well_fwd_v = fwd_stor
-if fwd_loc gt fwd_stor
-  let well_fwd_v = fwd_loc
-end
+* wells of the backup switch and level shifter, both terminals
+let fwd = vector(2)
+let fwd[0] = vecmax(v(stor) - v(xdut.vmax))
+let fwd[1] = vecmax(v(vloc) - v(xdut.vmax))
+let well_fwd_v = vecmax(fwd)
 echo "well_fwd_v = $&well_fwd_v"
+
+* VLOC above VSTOR while the backup gate is on, from the replica pulse
+* and from the return to Dim at 45 us with VLOC still high
+let bk_on = v(xdut.bkg) lt (v(xdut.vmax) - 0.4)
+let backup_rev_mv = vecmax(bk_on * (v(vloc) - v(stor))) * 1000
+echo "backup_rev_mv = $&backup_rev_mv"
 
 * logic sequence, expected ENB ENC RSTN RUN at each check time
 compose tcheck values 4u 28u 31u 33u 36u 41u 46u

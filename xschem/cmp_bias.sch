@@ -45,6 +45,7 @@ C {devices/lab_pin.sym} 20 150 0 1 {name=l5 lab=VSTOR}
 C {devices/lab_pin.sym} 20 210 0 1 {name=l6 lab=pbias}
 C {devices/lab_pin.sym} 20 180 0 1 {name=l7 lab=VSTOR}
 C {devices/lab_pin.sym} -20 180 0 0 {name=l8 lab=pbias}
+T {matched to MP1} 110 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 340 0 0 {name=MN1
 L=2
 W=1
@@ -124,6 +125,7 @@ C {devices/lab_pin.sym} 540 -10 0 1 {name=l26 lab=VSTOR}
 C {devices/lab_pin.sym} 540 50 0 1 {name=l27 lab=ENB}
 C {devices/lab_pin.sym} 540 20 0 1 {name=l28 lab=VSTOR}
 C {devices/lab_pin.sym} 500 20 0 0 {name=l29 lab=EN}
+T {enable inverter, min size} 630 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 180 0 0 {name=MEN
 L=0.15
 W=0.42
@@ -142,6 +144,7 @@ C {devices/lab_pin.sym} 540 150 0 1 {name=l30 lab=ENB}
 C {devices/lab_pin.sym} 540 210 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 540 180 0 1 {name=l32 lab=VSS}
 C {devices/lab_pin.sym} 500 180 0 0 {name=l33 lab=EN}
+T {min size} 630 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 340 0 0 {name=MOFFP
 L=0.15
 W=0.42
@@ -241,6 +244,7 @@ C {devices/lab_pin.sym} 540 1170 0 1 {name=l52 lab=kick}
 C {devices/lab_pin.sym} 540 1230 0 1 {name=l53 lab=VSS}
 C {devices/lab_pin.sym} 540 1200 0 1 {name=l54 lab=VSS}
 C {devices/lab_pin.sym} 500 1200 0 0 {name=l55 lab=ENB}
+T {clears the kick while disabled} 630 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1360 0 0 {name=MSK
 L=1
 W=0.42
@@ -287,7 +291,7 @@ T {quarter copy of the reference current} 1150 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 180 0 0 {name=COK model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 150 0 1 {name=l66 lab=ramp}
 C {devices/lab_pin.sym} 1040 210 0 1 {name=l67 lab=VSS}
-T {0.8 pF, about 1.5 us to the inverter threshold} 1130 160 0 0 0.2 0.2 {}
+T {0.8 pF, about 1 us to the inverter threshold} 1130 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 340 0 0 {name=MOR
 L=0.15
 W=0.42
@@ -306,6 +310,7 @@ C {devices/lab_pin.sym} 1060 310 0 1 {name=l68 lab=ramp}
 C {devices/lab_pin.sym} 1060 370 0 1 {name=l69 lab=VSS}
 C {devices/lab_pin.sym} 1060 340 0 1 {name=l70 lab=VSS}
 C {devices/lab_pin.sym} 1020 340 0 0 {name=l71 lab=ENB}
+T {empties the ramp while disabled} 1150 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 500 0 0 {name=MI1P
 L=0.15
 W=0.42
@@ -324,6 +329,7 @@ C {devices/lab_pin.sym} 1060 470 0 1 {name=l72 lab=VSTOR}
 C {devices/lab_pin.sym} 1060 530 0 1 {name=l73 lab=ready_b}
 C {devices/lab_pin.sym} 1060 500 0 1 {name=l74 lab=VSTOR}
 C {devices/lab_pin.sym} 1020 500 0 0 {name=l75 lab=ramp}
+T {NAND of ramp and level, min size} 1150 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 660 0 0 {name=MI1N
 L=0.15
 W=0.42
@@ -342,6 +348,7 @@ C {devices/lab_pin.sym} 1060 630 0 1 {name=l76 lab=ready_b}
 C {devices/lab_pin.sym} 1060 690 0 1 {name=l77 lab=nand}
 C {devices/lab_pin.sym} 1060 660 0 1 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} 1020 660 0 0 {name=l79 lab=ramp}
+T {min size} 1150 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 820 0 0 {name=MI2P
 L=0.15
 W=0.84
@@ -360,6 +367,7 @@ C {devices/lab_pin.sym} 1060 790 0 1 {name=l80 lab=VSTOR}
 C {devices/lab_pin.sym} 1060 850 0 1 {name=l81 lab=OK}
 C {devices/lab_pin.sym} 1060 820 0 1 {name=l82 lab=VSTOR}
 C {devices/lab_pin.sym} 1020 820 0 0 {name=l83 lab=ready_b}
+T {output buffer for OK} 1150 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 980 0 0 {name=MI2N
 L=0.15
 W=0.42
@@ -378,6 +386,7 @@ C {devices/lab_pin.sym} 1060 950 0 1 {name=l84 lab=OK}
 C {devices/lab_pin.sym} 1060 1010 0 1 {name=l85 lab=VSS}
 C {devices/lab_pin.sym} 1060 980 0 1 {name=l86 lab=VSS}
 C {devices/lab_pin.sym} 1020 980 0 0 {name=l87 lab=ready_b}
+T {min size} 1150 960 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1040 1140 0 0 {name=C6 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1040 1110 0 1 {name=l88 lab=ready_b}
 C {devices/lab_pin.sym} 1040 1170 0 1 {name=l89 lab=VSS}
@@ -420,6 +429,7 @@ C {devices/lab_pin.sym} 1580 150 0 1 {name=l94 lab=IB2}
 C {devices/lab_pin.sym} 1580 210 0 1 {name=l95 lab=VSS}
 C {devices/lab_pin.sym} 1580 180 0 1 {name=l96 lab=VSS}
 C {devices/lab_pin.sym} 1540 180 0 0 {name=l97 lab=nbias}
+T {0.25 uA, one unit} 1670 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 340 0 0 {name=MOIB3
 L=2
 W=1
@@ -438,6 +448,7 @@ C {devices/lab_pin.sym} 1580 310 0 1 {name=l98 lab=IB3}
 C {devices/lab_pin.sym} 1580 370 0 1 {name=l99 lab=VSS}
 C {devices/lab_pin.sym} 1580 340 0 1 {name=l100 lab=VSS}
 C {devices/lab_pin.sym} 1540 340 0 0 {name=l101 lab=nbias}
+T {0.25 uA, one unit} 1670 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 500 0 0 {name=MOIB4
 L=2
 W=1
@@ -456,7 +467,7 @@ C {devices/lab_pin.sym} 1580 470 0 1 {name=l102 lab=IB4}
 C {devices/lab_pin.sym} 1580 530 0 1 {name=l103 lab=ib4_s}
 C {devices/lab_pin.sym} 1580 500 0 1 {name=l104 lab=VSS}
 C {devices/lab_pin.sym} 1540 500 0 0 {name=l105 lab=nbias}
-T {two units in series, about 0.125 uA for CE and CL} 1670 480 0 0 0.2 0.2 {}
+T {about 0.06 uA for CE and CL, which need no speed} 1670 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 660 0 0 {name=MOIB5
 L=2
 W=1
@@ -475,6 +486,7 @@ C {devices/lab_pin.sym} 1580 630 0 1 {name=l106 lab=IB5}
 C {devices/lab_pin.sym} 1580 690 0 1 {name=l107 lab=ib5_s}
 C {devices/lab_pin.sym} 1580 660 0 1 {name=l108 lab=VSS}
 C {devices/lab_pin.sym} 1540 660 0 0 {name=l109 lab=nbias}
+T {as IB4} 1670 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 820 0 0 {name=MOID1
 L=2
 W=1
@@ -512,6 +524,7 @@ C {devices/lab_pin.sym} 1580 950 0 1 {name=l114 lab=ID2}
 C {devices/lab_pin.sym} 1580 1010 0 1 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 1580 980 0 1 {name=l116 lab=VSS}
 C {devices/lab_pin.sym} 1540 980 0 0 {name=l117 lab=nbias}
+T {0.5 uA} 1670 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 1140 0 0 {name=MOID3
 L=2
 W=1
@@ -530,6 +543,7 @@ C {devices/lab_pin.sym} 1580 1110 0 1 {name=l118 lab=ID3}
 C {devices/lab_pin.sym} 1580 1170 0 1 {name=l119 lab=VSS}
 C {devices/lab_pin.sym} 1580 1140 0 1 {name=l120 lab=VSS}
 C {devices/lab_pin.sym} 1540 1140 0 0 {name=l121 lab=nbias}
+T {0.5 uA} 1670 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 1300 0 0 {name=MOID4
 L=2
 W=1
@@ -548,9 +562,10 @@ C {devices/lab_pin.sym} 1580 1270 0 1 {name=l122 lab=ID4}
 C {devices/lab_pin.sym} 1580 1330 0 1 {name=l123 lab=VSS}
 C {devices/lab_pin.sym} 1580 1300 0 1 {name=l124 lab=VSS}
 C {devices/lab_pin.sym} 1540 1300 0 0 {name=l125 lab=nbias}
-T {output sinks, half units} 2020 -90 0 0 0.35 0.35 {}
+T {0.5 uA} 1670 1280 0 0 0.2 0.2 {}
+T {output sinks, quarter units} 2020 -90 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 20 0 0 {name=MOIB4S
-L=2
+L=8
 W=1
 nf=1
 mult=1
@@ -567,9 +582,9 @@ C {devices/lab_pin.sym} 2100 -10 0 1 {name=l300 lab=ib4_s}
 C {devices/lab_pin.sym} 2100 50 0 1 {name=l301 lab=VSS}
 C {devices/lab_pin.sym} 2100 20 0 1 {name=l302 lab=VSS}
 C {devices/lab_pin.sym} 2060 20 0 0 {name=l303 lab=nbias}
-T {lower half of the IB4 stack} 2190 0 0 0 0.2 0.2 {}
+T {L 8, a quarter unit with the upper device} 2190 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 180 0 0 {name=MOIB5S
-L=2
+L=8
 W=1
 nf=1
 mult=1
@@ -586,7 +601,7 @@ C {devices/lab_pin.sym} 2100 150 0 1 {name=l304 lab=ib5_s}
 C {devices/lab_pin.sym} 2100 210 0 1 {name=l305 lab=VSS}
 C {devices/lab_pin.sym} 2100 180 0 1 {name=l306 lab=VSS}
 C {devices/lab_pin.sym} 2060 180 0 0 {name=l307 lab=nbias}
-T {lower half of the IB5 stack} 2190 160 0 0 0.2 0.2 {}
+T {L 8, a quarter unit with the upper device} 2190 160 0 0 0.2 0.2 {}
 T {level check} 2540 -90 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 20 0 0 {name=MLP
 L=1
@@ -673,6 +688,7 @@ C {devices/lab_pin.sym} 2620 630 0 1 {name=l325 lab=VSTOR}
 C {devices/lab_pin.sym} 2620 690 0 1 {name=l326 lab=ready_b}
 C {devices/lab_pin.sym} 2620 660 0 1 {name=l327 lab=VSTOR}
 C {devices/lab_pin.sym} 2580 660 0 0 {name=l328 lab=level}
+T {level input of the NAND} 2710 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 820 0 0 {name=MI1N2
 L=0.15
 W=0.42
@@ -696,6 +712,63 @@ C {devices/capa.sym} 2600 980 0 0 {name=C7 value=2f footprint=1206 device="wire 
 C {devices/lab_pin.sym} 2600 950 0 1 {name=l333 lab=level}
 C {devices/lab_pin.sym} 2600 1010 0 1 {name=l334 lab=VSS}
 T {wire} 2630 970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 1140 0 0 {name=MLIP
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 1110 0 1 {name=l335 lab=VSTOR}
+C {devices/lab_pin.sym} 2620 1170 0 1 {name=l336 lab=levelb}
+C {devices/lab_pin.sym} 2620 1140 0 1 {name=l337 lab=VSTOR}
+C {devices/lab_pin.sym} 2580 1140 0 0 {name=l338 lab=level}
+T {level inverter, min size} 2710 1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1300 0 0 {name=MLIN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 1270 0 1 {name=l339 lab=levelb}
+C {devices/lab_pin.sym} 2620 1330 0 1 {name=l340 lab=VSS}
+C {devices/lab_pin.sym} 2620 1300 0 1 {name=l341 lab=VSS}
+C {devices/lab_pin.sym} 2580 1300 0 0 {name=l342 lab=level}
+T {min size} 2710 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1460 0 0 {name=MORL
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 1430 0 1 {name=l343 lab=ramp}
+C {devices/lab_pin.sym} 2620 1490 0 1 {name=l344 lab=VSS}
+C {devices/lab_pin.sym} 2620 1460 0 1 {name=l345 lab=VSS}
+C {devices/lab_pin.sym} 2580 1460 0 0 {name=l346 lab=levelb}
+T {restarts the ramp whenever the level check drops, so OK means the level held for the whole ramp} 2710 1440 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -560 -260 0 0 {name=p1 lab=EN}
 C {devices/opin.sym} -560 -230 0 0 {name=p2 lab=OK}
 C {devices/iopin.sym} -560 -200 0 0 {name=p3 lab=VSTOR}

@@ -387,14 +387,14 @@ C {devices/lab_pin.sym} 500 4500 0 0 {name=l125 lab=VSS}
 T {storage, 5/29 VSTOR} 980 -90 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 20 0 0 {name=RE1
 W=0.35
-L=59.4
+L=67.6
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1040 -10 0 1 {name=l126 lab=VSTOR}
 C {devices/lab_pin.sym} 1040 50 0 1 {name=l127 lab=e_1}
 C {devices/lab_pin.sym} 1020 20 0 0 {name=l128 lab=VSS}
-T {threshold 1.86 Vpilot = 1.034 VSTOR} 1130 0 0 0 0.2 0.2 {}
+T {5/29 of VSTOR. RE1 is 0.14 unit long to offset the foot switch, so CE enables at 1.86 Vpilot = 1.035 VSTOR at tt} 1130 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 180 0 0 {name=RE2
 W=0.35
 L=59.4
@@ -665,6 +665,7 @@ C {devices/lab_pin.sym} 1060 4630 0 1 {name=l213 lab=estor}
 C {devices/lab_pin.sym} 1060 4690 0 1 {name=l214 lab=VSS}
 C {devices/lab_pin.sym} 1060 4660 0 1 {name=l215 lab=VSS}
 C {devices/lab_pin.sym} 1020 4660 0 0 {name=l216 lab=EN}
+T {foot switch, VE divider off with EN} 1150 4640 0 0 0.2 0.2 {}
 T {local supply, VLOC/5} 1500 -90 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_high_po.sym} 1560 20 0 0 {name=RL1
 W=0.35
@@ -730,6 +731,7 @@ C {devices/lab_pin.sym} 1580 790 0 1 {name=l232 lab=lloc}
 C {devices/lab_pin.sym} 1580 850 0 1 {name=l233 lab=VSS}
 C {devices/lab_pin.sym} 1580 820 0 1 {name=l234 lab=VSS}
 C {devices/lab_pin.sym} 1540 820 0 0 {name=l235 lab=EN}
+T {foot switch, VL divider off with EN} 1670 800 0 0 0.2 0.2 {}
 T {plates of half A} 2020 -90 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_high_po.sym} 2080 20 0 0 {name=RTA1
 W=0.35
@@ -778,6 +780,7 @@ mult=1}
 C {devices/lab_pin.sym} 2080 470 0 1 {name=l246 lab=BA}
 C {devices/lab_pin.sym} 2080 530 0 1 {name=l247 lab=VBA}
 C {devices/lab_pin.sym} 2060 500 0 0 {name=l248 lab=VSS}
+T {60k from the plate, matched to RTA1} 2190 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2080 660 0 0 {name=RBA2
 W=0.35
 L=62.6
@@ -987,6 +990,7 @@ C {devices/lab_pin.sym} 2100 3990 0 1 {name=l312 lab=ba_foot}
 C {devices/lab_pin.sym} 2100 4050 0 1 {name=l313 lab=VSS}
 C {devices/lab_pin.sym} 2100 4020 0 1 {name=l314 lab=VSS}
 C {devices/lab_pin.sym} 2060 4020 0 0 {name=l315 lab=EN}
+T {foot switch, 1.2 Mohm leg, W 1 is plenty} 2190 4000 0 0 0.2 0.2 {}
 T {plates of half B} 2540 -90 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 20 0 0 {name=RTB1
 W=0.35
@@ -1035,6 +1039,7 @@ mult=1}
 C {devices/lab_pin.sym} 2600 470 0 1 {name=l326 lab=BB}
 C {devices/lab_pin.sym} 2600 530 0 1 {name=l327 lab=VBB}
 C {devices/lab_pin.sym} 2580 500 0 0 {name=l328 lab=VSS}
+T {60k from the plate, matched to RTB1} 2710 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 660 0 0 {name=RBB2
 W=0.35
 L=62.6
@@ -1244,6 +1249,7 @@ C {devices/lab_pin.sym} 2620 3990 0 1 {name=l392 lab=bb_foot}
 C {devices/lab_pin.sym} 2620 4050 0 1 {name=l393 lab=VSS}
 C {devices/lab_pin.sym} 2620 4020 0 1 {name=l394 lab=VSS}
 C {devices/lab_pin.sym} 2580 4020 0 0 {name=l395 lab=EN}
+T {foot switch, 1.2 Mohm leg, W 1 is plenty} 2710 4000 0 0 0.2 0.2 {}
 T {routing to the comparators} 3060 -90 0 0 0.35 0.35 {}
 C {devices/capa.sym} 3120 20 0 0 {name=CWVS value=5f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 3120 -10 0 1 {name=l396 lab=VS}
@@ -1284,12 +1290,15 @@ C {devices/lab_pin.sym} 3640 50 0 1 {name=l901 lab=TA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3640 180 0 0 {name=CBA model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3640 150 0 1 {name=l902 lab=VBA}
 C {devices/lab_pin.sym} 3640 210 0 1 {name=l903 lab=BA}
+T {same as CTA, so both taps see the same kick} 3750 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3640 340 0 0 {name=CTB model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3640 310 0 1 {name=l904 lab=VTB}
 C {devices/lab_pin.sym} 3640 370 0 1 {name=l905 lab=TB}
+T {as CTA} 3750 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3640 500 0 0 {name=CBB model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3640 470 0 1 {name=l906 lab=VBB}
 C {devices/lab_pin.sym} 3640 530 0 1 {name=l907 lab=BB}
+T {as CBA} 3750 480 0 0 0.2 0.2 {}
 T {1.46 pF, about the comparator input capacitance, so a plate step reaches the tap at once and the 30k divider only trims the last mV} 3730 0 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -560 -260 0 0 {name=p1 lab=VCELL}
 C {devices/ipin.sym} -560 -230 0 0 {name=p2 lab=VPILOT}

@@ -80,11 +80,12 @@ class Sheet:
         self._note(x, y, note)
 
     def nmos(self, name, drain, gate, source, **keys):
-        keys.setdefault("kind", "nfet_01v8")
+        keys.setdefault("kind", "nfet_01v8_lvt")
         self.mos(name, drain=drain, gate=gate, source=source, **keys)
 
     def pmos(self, name, drain, gate, source, **keys):
-        keys.setdefault("kind", "pfet_01v8")
+        keys.setdefault("kind", "pfet_01v8_lvt")
+        keys.setdefault("l", 0.35)
         self.mos(name, drain=drain, gate=gate, source=source, **keys)
 
     def resistor(self, name, top, bottom, w=0.35, l=10, note=""):
@@ -99,7 +100,7 @@ class Sheet:
 
     def mos_cap(self, name, plate, w, l, note=""):
         self.pmos(name, drain=self.ground, gate=plate, source=self.ground,
-                  body=self.ground, w=w, l=l, note=note)
+                  body=self.ground, kind="pfet_01v8", w=w, l=l, note=note)
 
     def wire(self, net, value="2f"):
         self.wire_nets.append((net, value))
@@ -117,30 +118,33 @@ class Sheet:
 
     # ---------------------------------------------------------------- gates
 
-    def inv(self, name, a, y, wn=0.42, wp=0.42, l=0.15, p_kind="pfet_01v8",
-            n_kind="nfet_01v8", note=""):
-        self.pmos(f"{name}P", y, a, self.supply, kind=p_kind, w=wp, l=l, note=note)
-        self.nmos(f"{name}N", y, a, self.ground, kind=n_kind, w=wn, l=l)
+    def inv(self, name, a, y, wn=0.42, wp=0.84, ln=0.15, lp=0.35, note="logic"):
+        self.pmos(f"{name}P", y, a, self.supply, w=wp, l=lp, note=note)
+        self.nmos(f"{name}N", y, a, self.ground, w=wn, l=ln, note=note)
 
-    def nand(self, name, inputs, y, wn=0.63, wp=0.42, note=""):
+    def nand(self, name, inputs, y, wn=None, wp=0.84, note="logic"):
+        wn = wn or 0.42 * (len(inputs) + 1)
         node = self.ground
         for index, a in enumerate(reversed(inputs), 1):
             drain = y if index == len(inputs) else f"{name.lower()}_n{index}"
-            self.nmos(f"{name}N{index}", drain, a, node, w=wn)
+            self.nmos(f"{name}N{index}", drain, a, node, w=wn,
+                      note="stack widened" if index == 1 else "")
             node = drain
         for index, a in enumerate(inputs, 1):
             self.pmos(f"{name}P{index}", y, a, self.supply, w=wp,
                       note=note if index == 1 else "")
 
-    def nor(self, name, inputs, y, wn=0.42, wp=1.26, note=""):
+    def nor(self, name, inputs, y, wn=0.42, wp=None, note="logic"):
+        wp = wp or 0.84 * len(inputs)
         node = self.supply
         for index, a in enumerate(inputs, 1):
             drain = y if index == len(inputs) else f"{name.lower()}_p{index}"
             self.pmos(f"{name}P{index}", drain, a, node, w=wp,
-                      note=note if index == 1 else "")
+                      note="stack widened" if index == 1 else "")
             node = drain
         for index, a in enumerate(inputs, 1):
-            self.nmos(f"{name}N{index}", y, a, self.ground, w=wn)
+            self.nmos(f"{name}N{index}", y, a, self.ground, w=wn,
+                      note=note if index == 1 else "")
 
     # ---------------------------------------------------------------- output
 
@@ -174,132 +178,119 @@ class Sheet:
 #  Controller
 # ------------------------------------------------------------------------
 
-def delay_cell(sheet, tag, start_b, out, r_length, cap_w, cap_l, note):
-    ramp, sense = f"ramp_{tag}", f"rampb_{tag}"
-    feed = f"feed_{tag}"
-    sheet.pmos(f"MW{tag.upper()}", feed, start_b, "VSTOR", w=0.84,
-               note="cuts the resistor current between ramps")
-    sheet.resistor(f"R{tag.upper()}", feed, ramp, l=r_length, note=note)
-    sheet.mos_cap(f"C{tag.upper()}", ramp, cap_w, cap_l,
-                  note="accumulation cap, tracks no MIM corner")
-    sheet.nmos(f"MD{tag.upper()}", ramp, start_b, "VSS", w=1,
-               note="empties the ramp within the dead time")
-    sheet.inv(f"MT{tag.upper()}", ramp, sense, l=1, p_kind="pfet_01v8_lvt",
-              note="long L limits crossover current on the slow ramp")
-    sheet.inv(f"MB{tag.upper()}", sense, out)
-    for net in (ramp, sense, out, feed):
-        sheet.wire(net)
-
-
-def latch(sheet, index, set_net, reset_net):
-    q, qb = f"q{index}", f"qb{index}"
-    sheet.nor(f"MNQ{index}", ["rst", reset_net, qb], q, note=f"latch {index}, reset dominant")
-    sheet.nor(f"MNQB{index}", [set_net, q], qb, wp=0.84)
-    sheet.wire(q)
-    sheet.wire(qb)
-
-
-def handover(sheet, index, source, target, stages, length):
-    net = source
-    for stage in range(1, stages + 1):
-        out = target if stage == stages else f"r{index}_{stage}"
-        sheet.inv(f"MR{index}{stage}", net, out, l=length, p_kind="pfet_01v8_lvt"
-                  if length >= 0.35 else "pfet_01v8",
-                  note="make-before-break overlap" if stage == 1 else "")
-        sheet.wire(out)
-        net = out
-
-
 PARAMETERS = {
-    "d1_length":   1000,
-    "d1_cap":      (6.0, 2.4),
-    "d2_length":   500,
-    "d2_cap":      (3.0, 1.5),
-    "t95_length":  1000,
-    "t95_cap":     (10.0, 7.8),
-    "tcm_length":  1000,
-    "tcm_cap":     (22.0, 20.0),
-    "hand_stages": 4,
-    "hand_length": 0.35,
+    "d1":  (810, 6.0, 3.2),
+    "d2":  (500, 3.0, 2.0),
+    "t95": (1600, 5.0, 7.8),
+    "tcm": (1750, 11.0, 20.0),
 }
+
+
+def delay_cell(sheet, tag, start_b, done_b, size, note):
+    length, cap_w, cap_l = size
+    ramp, feed = f"ramp_{tag}", f"feed_{tag}"
+    upper = tag.upper()
+    sheet.pmos(f"MW{upper}", feed, start_b, "VSTOR", w=1,
+               note="switch, small beside the resistor")
+    sheet.resistor(f"R{upper}", feed, ramp, l=length, note=note)
+    sheet.mos_cap(f"C{upper}", ramp, cap_w, cap_l,
+                  note="accumulation cap, corners move with R")
+    sheet.nmos(f"MD{upper}", ramp, start_b, "VSS", w=max(1, round(cap_w * cap_l / 40, 2)),
+               note="empties the ramp within one share phase")
+    sheet.pmos(f"MT{upper}P", done_b, ramp, "VSTOR", w=0.5, l=0.35,
+               note="P 7 times N, trip near 2/3 VSTOR")
+    sheet.nmos(f"MT{upper}N", done_b, ramp, "VSS", w=0.42, l=2,
+               note="long N limits crossover current")
+    for net in (ramp, feed, done_b):
+        sheet.wire(net)
 
 
 def controller(parameters=PARAMETERS):
     p = parameters
-    sheet = Sheet("controller", "four-latch asynchronous phase controller")
+    sheet = Sheet("controller", "phase controller, generated by controller.py")
     sheet.pins(["RSTN", "RUN", "CM", "CA", "CB"],
                ["ID1", "ID2", "ID3", "ID4", "VSTOR", "VSS"],
                ["P1", "P2", "P3"])
-    sheet.text("The delays are RC cells of res_high_po and accumulation capacitors. "
-               "The bias currents spread 0.64 to 1.44 uA over the corners,\n"
-               "which no current-starved cell can fit into the 100 to 150 ns window, "
-               "so ID1 to ID4 carry only a wire load and draw no current.")
+    sheet.text("Every delay is an RC cell, a res_high_po starving the charge of an accumulation capacitor. "
+               "Cells starved by ID1 to ID4 were tried and\n"
+               "miss the 100 to 150 ns window, because the bias current spreads 0.64 to 1.44 uA over the corners, "
+               "so the ID pins carry only a wire load.\n"
+               "The trip inverters have a strong P and a weak N, so the trip level rises at the fast corner "
+               "and offsets the lower RC product there.")
     for index in range(1, 5):
         sheet.wire(f"ID{index}", "5f")
 
     sheet.section("inputs")
     sheet.inv("MIRST", "RSTN", "rst")
-    sheet.inv("MIRUN", "RUN", "runb")
-    sheet.wire("rst")
-    sheet.wire("runb")
+    sheet.inv("MICA", "CA", "cab")
+    sheet.inv("MICB", "CB", "cbb")
+    sheet.inv("MICM", "CM", "cmb")
+    for net in ("rst", "cab", "cbb", "cmb"):
+        sheet.wire(net)
 
     sheet.section("delay cells and timeouts")
-    sheet.nor("MNT13", ["q1", "q3"], "tb13", wp=0.84, note="ramps run in S1 and S3")
-    sheet.nor("MNT24", ["q2", "q4"], "tb24", wp=0.84, note="ramp runs in S2 and S4")
-    sheet.wire("tb13")
-    sheet.wire("tb24")
-    delay_cell(sheet, "d1", "tb13", "d1", p["d1_length"], *p["d1_cap"],
-               "S1 and S3 minimum")
-    delay_cell(sheet, "d2", "tb24", "d2", p["d2_length"], *p["d2_cap"],
-               "share phase")
-    delay_cell(sheet, "t95", "tb13", "t95", p["t95_length"], *p["t95_cap"],
-               "95 % check timeout")
-    delay_cell(sheet, "tcm", "tb13", "tcm", p["tcm_length"], *p["tcm_cap"],
-               "fractional wait timeout")
+    sheet.nor("MNG13", ["q1", "q3"], "g13", note="ramps run in S1 and S3")
+    sheet.nor("MNG24", ["q2", "q4"], "g24", note="ramp runs in S2 and S4")
+    sheet.wire("g13", "8f")
+    sheet.wire("g24")
+    delay_cell(sheet, "d1", "g13", "d1b", p["d1"], "S1 and S3 minimum")
+    delay_cell(sheet, "d2", "g24", "d2b", p["d2"], "share phase")
+    delay_cell(sheet, "t95", "g13", "t95b", p["t95"], "95 % check timeout")
+    delay_cell(sheet, "tcm", "g13", "tcmb", p["tcm"], "fractional wait timeout")
+    sheet.inv("MID1", "d1b", "d1")
+    sheet.inv("MID2", "d2b", "d2")
+    sheet.wire("d1")
+    sheet.wire("d2")
 
     sheet.section("exit conditions")
-    sheet.nor("MNOKA", ["CA", "t95", "runb"], "okab", note="CA ignored while RUN is low")
-    sheet.nor("MNOKB", ["CB", "t95", "runb"], "okbb")
-    sheet.nor("MNOKM", ["CM", "tcm"], "okmb", wp=0.84, note="CM low holds S1 and S3")
-    for net in ("okab", "okbb", "okmb"):
+    sheet.nand("MNOKA", ["cab", "t95b", "RUN"], "oka", note="CA ignored while RUN is low")
+    sheet.nand("MNOKB", ["cbb", "t95b", "RUN"], "okb")
+    sheet.nand("MNOKM", ["cmb", "tcmb"], "okm", note="CM low holds S1 and S3")
+    for net in ("oka", "okb", "okm"):
         sheet.wire(net)
 
-    sheet.section("set terms")
-    sheet.nand("MNA1", ["q1", "RSTN", "d1"], "a1")
-    sheet.nor("MNS2", ["a1", "okab", "okmb"], "s2")
-    sheet.nand("MNA3", ["q3", "RSTN", "d1"], "a3")
-    sheet.nor("MNS4", ["a3", "okbb", "okmb"], "s4")
-    sheet.nand("MNA2", ["q2", "RSTN", "d2"], "s3b")
-    sheet.inv("MIS3", "s3b", "s3")
-    sheet.nand("MNC4", ["q4", "d2"], "c4", wn=0.42)
-    sheet.nor("MNE", ["q2", "q3", "q4"], "idle", note="no state held, start at S1")
-    sheet.inv("MIE", "idle", "idleb")
-    sheet.nand("MNF", ["c4", "idleb"], "f1", wn=0.42)
-    sheet.inv("MIF", "f1", "f1b")
-    sheet.nor("MNS1", ["rst", "f1b"], "s1", wp=0.84)
-    for net in ("a1", "a3", "s2", "s3b", "s3", "s4", "c4", "idle", "idleb", "f1",
-                "f1b", "s1"):
-        sheet.wire(net)
+    sheet.section("set terms, active low")
+    sheet.nand("MNS1", ["q4", "d2", "RSTN"], "sb1")
+    sheet.nand("MNS2", ["q1", "d1", "oka", "okm"], "sb2")
+    sheet.nand("MNS3", ["q2", "d2"], "sb3")
+    sheet.nand("MNS4", ["q3", "d1", "okb", "okm"], "sb4")
+    for index in range(1, 5):
+        sheet.wire(f"sb{index}")
 
     sheet.section("latches")
+    sheet.text("Reset clears S1 to S3 and holds S4 with P2 gated off, "
+               "so release starts S1 at once. The next state clears the last through its qb.",
+               x=0, y=sheet.y_base + (sheet.slot // 8) * 120 + 30)
     for index in range(1, 5):
-        latch(sheet, index, f"s{index}", f"r{index}")
-
-    sheet.section("handover, next latch clears the last")
-    for index, source in ((1, "q2"), (2, "q3"), (3, "q4"), (4, "q1")):
-        handover(sheet, index, source, f"r{index}", p["hand_stages"], p["hand_length"])
+        after = index % 4 + 1
+        q, qb = f"q{index}", f"qb{index}"
+        if index == 4:
+            sheet.nand("MNQ4", ["sb4", "qb4", "RSTN"], q, note="reset sets S4")
+            sheet.nand("MNQB4", ["qb1", "q4"], qb)
+        else:
+            sheet.nand(f"MNQ{index}", [f"sb{index}", qb], q)
+            sheet.nand(f"MNQB{index}", [f"qb{after}", q, "RSTN"], qb,
+                       note="reset clears" if index == 1 else "logic")
+        sheet.wire(q, "4f")
+        sheet.wire(qb, "4f")
 
     sheet.section("phase decode")
-    sheet.nor("MNP1", ["qb1", "q2", "q4"], "p1i", note="P1 only once S4 and S2 are clear")
-    sheet.nor("MNP2", ["q1", "q3", "tb24"], "p2i")
-    sheet.nor("MNP3", ["qb3", "q2", "q4"], "p3i")
+    sheet.nand("MNX24", ["qb2", "qb4"], "x24")
+    sheet.nor("MNE2", ["d2", "rst"], "e2", note="P2 ends with the share ramp")
+    sheet.nand("MNP1", ["q1", "qb2", "qb4"], "p1n")
+    sheet.nand("MNP2", ["x24", "e2", "qb1", "qb3"], "p2n")
+    sheet.nand("MNP3", ["q3", "qb2", "qb4"], "p3n")
+    for net in ("x24", "e2", "p1n", "p2n", "p3n"):
+        sheet.wire(net)
 
-    sheet.section("output buffers")
+    sheet.section("output buffers, slow rise for dead time")
     for phase in (1, 2, 3):
-        sheet.inv(f"MIP{phase}A", f"p{phase}i", f"p{phase}b", wn=0.84, wp=1.68)
-        sheet.inv(f"MIP{phase}B", f"p{phase}b", f"P{phase}", wn=2.4, wp=5,
+        sheet.inv(f"MIP{phase}A", f"p{phase}n", f"p{phase}a", wn=0.84, wp=0.42, lp=2.0,
+                  note="weak long P delays each turn-on")
+        sheet.inv(f"MIP{phase}B", f"p{phase}a", f"p{phase}b", wn=0.84, wp=2)
+        sheet.inv(f"MIP{phase}C", f"p{phase}b", f"P{phase}", wn=2.4, wp=6,
                   note="drives about 0.3 pF of route and inputs")
-        sheet.wire(f"p{phase}i")
+        sheet.wire(f"p{phase}a")
         sheet.wire(f"p{phase}b")
         sheet.wire(f"P{phase}", "20f")
 

@@ -133,20 +133,20 @@ def switches(sheet, half):
     nfet, pfet = "nfet_01v8_lvt", "pfet_01v8_lvt"
 
     sheet.section(f"switches, half {half}")
-    sheet.mos(nfet, f"S1{half}", "VCELL", high_charge, top, "VSS", 12, 0.15, "3 % of 2 x 200, bootstrapped")
-    sheet.mos(nfet, f"S2{half}_1", bottom, low, f"m2{half}", "VSS", 6, 0.15, "3 % of 2 x 100, series pair")
-    sheet.mos(nfet, f"S2{half}_2", f"m2{half}", low, "VSS", "VSS", 6, 0.15, "series pair")
-    sheet.mos(nfet, f"S3{half}_1", "VCELL", high_charge, f"m3{half}", "VSS", 12, 0.15, "3 % of 2 x 200")
-    sheet.mos(nfet, f"S3{half}_2", f"m3{half}", high_charge, top2, "VSS", 12, 0.15, "series pair")
-    sheet.mos(nfet, f"S4{half}", bottom2, low, "VSS", "VSS", 6, 0.15, "3 % of 2 x 100")
-    sheet.mos(nfet, f"S5{half}_1", "VCELL", high_deliver, f"m5{half}", "VSS", 12, 0.15, "3 % of 2 x 200")
-    sheet.mos(nfet, f"S5{half}_2", f"m5{half}", high_deliver, bottom, "VSS", 12, 0.15, "series pair")
-    sheet.mos(pfet, f"S6{half}_1", f"m6{half}", f"pL{deliver}", top, top, 38.4, 0.35, "3 % of 2 x 640")
-    sheet.mos(pfet, f"S6{half}_2", f"m6{half}", f"pL{deliver}", bottom2, bottom2, 38.4, 0.35,
+    sheet.mos(nfet, f"S1{half}", "VCELL", high_charge, top, "VSS", 24, 0.15, "3 % of 2 x 400, bootstrapped")
+    sheet.mos(nfet, f"S2{half}_1", bottom, low, f"m2{half}", "VSS", 18, 0.15, "3 % of 2 x 300, series pair")
+    sheet.mos(nfet, f"S2{half}_2", f"m2{half}", low, "VSS", "VSS", 18, 0.15, "series pair")
+    sheet.mos(nfet, f"S3{half}_1", "VCELL", high_charge, f"m3{half}", "VSS", 24, 0.15, "3 % of 2 x 400")
+    sheet.mos(nfet, f"S3{half}_2", f"m3{half}", high_charge, top2, "VSS", 24, 0.15, "series pair")
+    sheet.mos(nfet, f"S4{half}", bottom2, low, "VSS", "VSS", 18, 0.15, "3 % of 2 x 300")
+    sheet.mos(nfet, f"S5{half}_1", "VCELL", high_deliver, f"m5{half}", "VSS", 24, 0.15, "3 % of 2 x 400")
+    sheet.mos(nfet, f"S5{half}_2", f"m5{half}", high_deliver, bottom, "VSS", 24, 0.15, "series pair")
+    sheet.mos(pfet, f"S6{half}_1", f"m6{half}", f"pL{deliver}", top, top, 54, 0.35, "3 % of 2 x 900")
+    sheet.mos(pfet, f"S6{half}_2", f"m6{half}", f"pL{deliver}", bottom2, bottom2, 54, 0.35,
               "wells back to back")
-    sheet.mos(pfet, f"S7{half}_1", f"m7{half}", f"pG{deliver}", top2, top2, 24, 0.35,
-              "3 % of 2 x 400, to VLOC")
-    sheet.mos(pfet, f"S7{half}_2", f"m7{half}", f"pG{deliver}", "VLOC", "VLOC", 24, 0.35,
+    sheet.mos(pfet, f"S7{half}_1", f"m7{half}", f"pG{deliver}", top2, top2, 36, 0.35,
+              "3 % of 2 x 600, to VLOC")
+    sheet.mos(pfet, f"S7{half}_2", f"m7{half}", f"pG{deliver}", "VLOC", "VLOC", 36, 0.35,
               "wells back to back")
 
     sheet.section(f"wire loads, half {half}")
@@ -160,9 +160,9 @@ def phase_drivers(sheet, phase):
     phase_in, off = f"P{phase}", f"a{phase}b"
     sheet.section(f"phase {phase} drivers, VSTOR")
     sheet.inverter(f"DA{phase}", off, phase_in, "VSTOR", 2, 1, "fans out to seven gates")
-    sheet.inverter(f"DN{phase}", f"nL{phase}", off, "VSTOR", 3, 1.5, "18 um of low-side gates")
+    sheet.inverter(f"DN{phase}", f"nL{phase}", off, "VSTOR", 4, 2, "54 um of low-side gates")
     sheet.inverter(f"DB{phase}", f"a{phase}", off, "VSTOR", 1, 0.5, "")
-    sheet.inverter(f"DP{phase}", f"pL{phase}", f"a{phase}", "VSTOR", 4, 2, "S6 pair, about 0.3 pF")
+    sheet.inverter(f"DP{phase}", f"pL{phase}", f"a{phase}", "VSTOR", 6, 3, "S6 pair, about 0.4 pF")
     for net, value in [(off, "20f"), (f"nL{phase}", "40f"), (f"a{phase}", "5f"), (f"pL{phase}", "60f")]:
         sheet.wire(net, value)
 
@@ -170,12 +170,12 @@ def phase_drivers(sheet, phase):
 def bootstrap(sheet, phase):
     off, gate, top, bottom = f"a{phase}b", f"GH{phase}", f"CT{phase}", f"CB{phase}"
     sheet.section(f"bootstrapped gate GH{phase}, VCELL + VSTOR")
-    sheet.mim(f"CB{phase}", top, bottom, 50, 1, "5 pF, 25 x the gate load")
+    sheet.mim(f"CB{phase}", top, bottom, 60, 1, "7 pF, 25 x the gate load")
     sheet.mos("pfet_01v8_lvt", f"BC{phase}", top, gate, "VSTOR", top, 2, 0.35,
               "charges CT to VSTOR while off")
     sheet.mos("pfet_01v8_lvt", f"BP{phase}", gate, off, top, top, 4, 0.35, "lifts the gate, 1.4 V drive")
-    sheet.mos("nfet_01v8_lvt", f"BN{phase}", gate, off, "VSS", "VSS", 2, 0.15, "fast turn-off of 0.2 pF")
-    sheet.mos("nfet_01v8_lvt", f"BL{phase}", "VCELL", gate, bottom, "VSS", 4, 0.15,
+    sheet.mos("nfet_01v8_lvt", f"BN{phase}", gate, off, "VSS", "VSS", 3, 0.15, "fast turn-off of 0.3 pF")
+    sheet.mos("nfet_01v8_lvt", f"BL{phase}", "VCELL", gate, bottom, "VSS", 6, 0.15,
               "lifts CB onto VCELL in 10 ns")
     sheet.mos("nfet_01v8_lvt", f"BG{phase}", bottom, off, "VSS", "VSS", 2, 0.15, "")
     sheet.well(f"DWB{phase}", top, 60, 32, "well of BC and BP")
@@ -199,7 +199,7 @@ def output_drivers(sheet, phase):
               "weak, lvt pull-down wins")
     sheet.mos("pfet_01v8", f"LS{phase}P2", shifted, shifted_bar, "VMAX", "VMAX", 0.42, 0.15, "")
     sheet.inverter(f"DG{phase}", f"g{phase}x", shifted, "VMAX", 1, 0.5, "")
-    sheet.inverter(f"DH{phase}", f"pG{phase}", f"g{phase}x", "VMAX", 4, 2, "S7 pair, about 0.2 pF")
+    sheet.inverter(f"DH{phase}", f"pG{phase}", f"g{phase}x", "VMAX", 6, 3, "S7 pair, about 0.3 pF")
     for net, value in [(enable, "5f"), (enable_bar, "5f"), (shifted, "3f"), (shifted_bar, "3f"),
                        (f"g{phase}x", "5f"), (f"pG{phase}", "60f")]:
         sheet.wire(net, value)
@@ -211,10 +211,10 @@ def supply_and_limit(sheet):
     sheet.mos("pfet_01v8_lvt", "VMA", "VMAX", "VLOC", "VSTOR", "VMAX", 4, 0.35, "VSTOR while VLOC is low")
     sheet.mos("pfet_01v8_lvt", "VMB", "VMAX", "VSS", "VLOC", "VMAX", 1, 1,
               "always on, 10 uA, VMA wins at VLOC = 0")
-    sheet.mim("CMAX", "VMAX", "VSS", 30, 3, "5.4 pF, 25 x the S7 gates")
+    sheet.mim("CMAX", "VMAX", "VSS", 30, 4, "7 pF, 25 x the S7 gates")
     sheet.well("DVM", "VMAX", 40, 26, "well of VMA and VMB")
-    sheet.mos("pfet_01v8", "MLIM", "det", "VSTOR", "VLOC", "VLOC", 1, 0.25,
-              "trips at VSTOR + Vtp, 1.67 to 1.77 V")
+    sheet.mos("pfet_01v8", "MLIM", "det", "VSTOR", "VLOC", "VLOC", 1, 0.23,
+              "trips at VSTOR + Vtp, short L sets the level")
     sheet.resistor("RLIM", "det", "VSS", 1000, "1 Mohm load, 0.45 uA at trip")
     sheet.mos("pfet_01v8_lvt", "MINP", "under", "det", "VSTOR", "VSTOR", 0.42, 1, "long, low crowbar")
     sheet.mos("nfet_01v8", "MINN", "under", "det", "VSS", "VSS", 0.42, 1, "")

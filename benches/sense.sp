@@ -1,0 +1,120 @@
+sense dividers, cell filter and enable threshold
+* ------------------------------------------------------------
+*  sense.sp  divider ratios, currents, VS filter, CE trip
+* ------------------------------------------------------------
+.param vcell=0.4 step=0.01
+.param plo={0.52*vdd} phi={0.60*vdd}
+
+* ------------------------------------------------------------ supplies
+VST  STOR   0 {vdd}
+RST  STOR   VSTOR 20
+VBS  VBIAS  0 {vdd}
+VCP  VCMP   0 {vdd}
+VSS  VSS    0 0
+VLC  LOCS   0 1.1
+RLC  LOCS   VLOC 100
+VEN  ENS    0 {vdd}
+REN  ENS    EN 1k
+CEN  EN     0 5f
+
+* ------------------------------------------------------------ cell and pilot
+* VCELL steps by 10 mV at 5 us for the filter. The pilot ramps up
+* through the enable threshold from 10 to 130 us and back by 250 us,
+* slowly enough that the lag of the 370k pilot tap stays under 0.1 %.
+VCL  CELLS  0 PWL(0 {vcell} 5u {vcell} 5.002u {vcell+step})
+RCL  CELLS  VCELL 50
+VPL  PILOTS 0 PWL(0 {plo} 10u {plo} 130u {phi} 250u {plo})
+RPL  PILOTS VPILOT 1k
+
+* ------------------------------------------------------------ plates
+* held at the mean of their swing, Vcell above and below
+VTA  TAS 0 {1.5*vcell}
+RTA  TAS TA 100
+VBA  BAS 0 {0.5*vcell}
+RBA  BAS BA 100
+VTB  TBS 0 {1.5*vcell}
+RTB  TBS TB 100
+VBB  BBS 0 {0.5*vcell}
+RBB  BBS BB 100
+
+* ------------------------------------------------------------ blocks
+Xsense VCELL VPILOT VSTOR VLOC TA BA TB BB EN VS VR VTA VBA VTB VBB VE VL VSS sense
+Xbias  EN OK VBIAS VSS VBIAS VBIAS VBIAS IB4 VBIAS VBIAS VBIAS VBIAS VBIAS cmp_bias
+XCE    VR VE CE EN VCMP VSS IB4 cmp
+CW     CE 0 20f
+
+* ------------------------------------------------------------ start-up input gate
+XMP  NEXT CE VSTOR VSTOR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 mult=1
++ ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 sa=0 sb=0 sd=0
+XMN  NEXT CE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 mult=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+VH   HALF 0 {vdd/2}
+
+.csparam plo={plo}
+.csparam phi={phi}
+.tran 5n 250u
+.save v(VCELL) v(VPILOT) v(VSTOR) v(VLOC) v(VS) v(VR) v(VE) v(VL)
++ v(TA) v(BA) v(TB) v(BB) v(CE) v(HALF)
++ i(VST) i(VCL) i(VPL) i(VLC) i(VTA) i(VBA) i(VTB) i(VBB)
+
+.control
+run
+
+* ------------------------------------------------------------ ratios
+meas tran vcell0 avg v(VCELL) from=4u to=4.9u
+meas tran vpilot0 avg v(VPILOT) from=4u to=4.9u
+meas tran vstor0 avg v(VSTOR) from=4u to=4.9u
+meas tran vloc0 avg v(VLOC) from=4u to=4.9u
+meas tran vs0 avg v(VS) from=4u to=4.9u
+meas tran vr0 avg v(VR) from=4u to=4.9u
+meas tran ve0 avg v(VE) from=4u to=4.9u
+meas tran vl0 avg v(VL) from=4u to=4.9u
+let k = (vr0/vpilot0)/(vs0/vcell0)
+let ve_ratio = ve0/vstor0
+let vl_ratio = vl0/vloc0
+
+* ------------------------------------------------------------ currents
+meas tran istor avg i(VST) from=4u to=4.9u
+meas tran icell avg i(VCL) from=4u to=4.9u
+meas tran ipilot avg i(VPL) from=4u to=4.9u
+meas tran iloc avg i(VLC) from=4u to=4.9u
+meas tran ita avg i(VTA) from=4u to=4.9u
+meas tran iba avg i(VBA) from=4u to=4.9u
+meas tran itb avg i(VTB) from=4u to=4.9u
+meas tran ibb avg i(VBB) from=4u to=4.9u
+let i_sense_ua = -(istor+icell+ipilot+iloc)*1e6
+let i_plates_ua = -(ita+iba+itb+ibb)*1e6
+let p_sense_uw = -(istor*vstor0 + icell*vcell0 + ipilot*vpilot0 + iloc*vloc0)*1e6
+let p_plates_uw = -(ita*1.5*vcell0 + iba*0.5*vcell0 + itb*1.5*vcell0 + ibb*0.5*vcell0)*1e6
+
+* ------------------------------------------------------------ cell filter
+meas tran vs1 avg v(VS) from=9u to=9.9u
+let vs63 = vs0 + 0.632*(vs1-vs0)
+meas tran t63 when v(VS)=vs63 rise=1 from=5u
+let vs_tau_us = (t63-5.001u)*1e6
+
+* ------------------------------------------------------------ enable threshold
+* the pilot ramp is linear, so the crossing time gives Vpilot
+meas tran ton when v(CE)=v(HALF) rise=1 from=10u to=130u
+meas tran toff when v(CE)=v(HALF) fall=1 from=130u to=250u
+let pon = plo + (phi-plo)*(ton-10u)/120u
+let poff = phi - (phi-plo)*(toff-130u)/120u
+let ce_on_ratio = 1.86*pon/vstor0
+let ce_off_ratio = 1.86*poff/vstor0
+let ce_hyst_pct = (pon-poff)/poff*100
+
+echo "k = $&k"
+echo "ve_ratio = $&ve_ratio"
+echo "vl_ratio = $&vl_ratio"
+echo "i_sense_ua = $&i_sense_ua"
+echo "i_plates_ua = $&i_plates_ua"
+echo "p_sense_uw = $&p_sense_uw"
+echo "p_plates_uw = $&p_plates_uw"
+echo "vs_tau_us = $&vs_tau_us"
+echo "ce_on_vpilot_v = $&pon"
+echo "ce_off_vpilot_v = $&poff"
+echo "ce_on_ratio = $&ce_on_ratio"
+echo "ce_off_ratio = $&ce_off_ratio"
+echo "ce_hyst_pct = $&ce_hyst_pct"
+.endc
+.end
