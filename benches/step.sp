@@ -22,6 +22,8 @@ Vpd pdsrc 0 pwl(0 {vdd} {tfree} {vdd} {tfree+2n} 0)
 Rpd pdsrc pdnode 1k
 
 .include spice/roltrip.spice
+Vskew skewnode 0 dc {skew}
+
 Xtop cellnode pilotnode stornode 0 pdnode roltrip
 
 * ---------------------------------------------------------------- near the operating point
@@ -30,6 +32,54 @@ Xtop cellnode pilotnode stornode 0 pdnode roltrip
 .control
 set num_threads=1
 option klu
+
+* ---------------------------------------------------------------- mismatch skew
+* CM pair and the VR and VS dividers move by skew sigma, each in the
+* direction that raises the tracked cell voltage for positive skew.
+op
+let nsig = v(skewnode)
+let width = @m.xtop.xcm.xm1.msky130_fd_pr__pfet_01v8_lvt[w]
+let length = @m.xtop.xcm.xm1.msky130_fd_pr__pfet_01v8_lvt[l]
+let sigma_vt = 10.89e-3/sqrt(width*1e6*length*1e6)
+let shift = nsig*sqrt(2)*sigma_vt/2
+let d1 = @m.xtop.xcm.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto]
+let d2 = @m.xtop.xcm.xm2.msky130_fd_pr__pfet_01v8_lvt[delvto]
+alter @m.xtop.xcm.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto] = d1 + shift
+alter @m.xtop.xcm.xm2.msky130_fd_pr__pfet_01v8_lvt[delvto] = d2 - shift
+let sigma_unit = 2.06e-2/sqrt(0.35*59.4)
+let scale_vr = 1 + nsig*sigma_unit*sqrt(1/9 + 1/20)
+let scale_vs = 1 - nsig*sigma_unit*sqrt(1/6 + 1/6)
+let r0 = @r.xtop.xsen.xrr21.rbody[resistance]
+alter @r.xtop.xsen.xrr21.rbody[resistance] = r0*scale_vr
+let r0 = @r.xtop.xsen.xrr22.rbody[resistance]
+alter @r.xtop.xsen.xrr22.rbody[resistance] = r0*scale_vr
+let r0 = @r.xtop.xsen.xrr23.rbody[resistance]
+alter @r.xtop.xsen.xrr23.rbody[resistance] = r0*scale_vr
+let r0 = @r.xtop.xsen.xrr24.rbody[resistance]
+alter @r.xtop.xsen.xrr24.rbody[resistance] = r0*scale_vr
+let r0 = @r.xtop.xsen.xrr25.rbody[resistance]
+alter @r.xtop.xsen.xrr25.rbody[resistance] = r0*scale_vr
+let r0 = @r.xtop.xsen.xrr26.rbody[resistance]
+alter @r.xtop.xsen.xrr26.rbody[resistance] = r0*scale_vr
+let r0 = @r.xtop.xsen.xrr27.rbody[resistance]
+alter @r.xtop.xsen.xrr27.rbody[resistance] = r0*scale_vr
+let r0 = @r.xtop.xsen.xrr28.rbody[resistance]
+alter @r.xtop.xsen.xrr28.rbody[resistance] = r0*scale_vr
+let r0 = @r.xtop.xsen.xrr29.rbody[resistance]
+alter @r.xtop.xsen.xrr29.rbody[resistance] = r0*scale_vr
+let r0 = @r.xtop.xsen.xrs7.rbody[resistance]
+alter @r.xtop.xsen.xrs7.rbody[resistance] = r0*scale_vs
+let r0 = @r.xtop.xsen.xrs8.rbody[resistance]
+alter @r.xtop.xsen.xrs8.rbody[resistance] = r0*scale_vs
+let r0 = @r.xtop.xsen.xrs9.rbody[resistance]
+alter @r.xtop.xsen.xrs9.rbody[resistance] = r0*scale_vs
+let r0 = @r.xtop.xsen.xrs10.rbody[resistance]
+alter @r.xtop.xsen.xrs10.rbody[resistance] = r0*scale_vs
+let r0 = @r.xtop.xsen.xrs11.rbody[resistance]
+alter @r.xtop.xsen.xrs11.rbody[resistance] = r0*scale_vs
+let r0 = @r.xtop.xsen.xrs12.rbody[resistance]
+alter @r.xtop.xsen.xrs12.rbody[resistance] = r0*scale_vs
+
 save v(cellnode) i(vicell) v(storsrc) i(vstor) v(xtop.p1) v(xtop.vloc)
 tran 1n $&tstop 0 2n
 

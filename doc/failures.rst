@@ -44,6 +44,29 @@ bottom-plate loss near zero. Cause: ngspice drops the saved device currents
 on reset, so the well currents of the second run were not recorded. Fix: the
 save list is given again after the reset.
 
+1.5 Slow charging phase
+-----------------------
+
+With the first switch widths the controller's 95 % checks almost never
+tripped inside a phase, so the timeouts set the rate at about 0.8 MHz. Cause:
+the P1 charging path (S1 and the S2 pair) had a time constant of about
+150 ns against a phase of 100 to 150 ns. Fix: S1, S3 and S5 widened to
+400 um, S2 and S4 to 300 um, S6 to 900 um and S7 to 600 um. The slice bench
+at tt then gave 98 % charge at the end of a 217 ns phase and 300 ohm per
+slice at 2 MHz.
+
+1.6 VSTOR-domain drivers near off at slow_cold
+----------------------------------------------
+
+At slow_cold the slice bench stalled (1 us of simulated time in more than
+5 minutes), the low-side gates rose over 200 ns and a bottom plate was pulled
+to -0.34 V. Cause: pfet_01v8 at L = 0.15 passes only 1.3 uA/um at 0.85 V
+source-gate and 0 C at ss (3.2 uA for W = 6, DC run), so the drivers' pull-up
+barely conducted. Fix: every driver and level-shifter PMOS of pwr_slice and
+replica is pfet_01v8_lvt at L = 0.35 (66 uA for W = 6 at the same point),
+with the last low-side stages doubled. The slice bench then ran in 34 s at
+slow_cold.
+
 2 Comparator, bias and sensing
 ==============================
 
@@ -58,7 +81,40 @@ gave 43/31 ns (rise/fall) for the comparator alone at tt.
 -----------------------------
 
 The comparator did not decide at slow_cold. Cause: the tail current source
-ran out of headroom at 0.85 V with slow thresholds.
+ran out of headroom at 0.85 V with slow thresholds (under 0.1 V across it at
+a common mode of 0.19 V). Fix: the input pair at L = 3 and a tail of 14
+units. It is still marginal, and the comparator alone from 1 kohm takes 79
+to 304 ns at slow_cold (cmp_cm bench).
+
+2.4 Delay through the sense dividers
+------------------------------------
+
+The 95 % checks took 68 to 118 ns through their dividers. Cause: the 30 kohm
+taps drive about 1.5 pF of input pair, and the tail kicks the tap. Fix: a
+1.46 pF MIM capacitor from each plate to its tap, so a plate step reaches the
+tap at once (32, 54 and 31 ns at tt, slow_cold and fast_hot, cmp bench).
+
+2.5 Comparator current and leakage
+----------------------------------
+
+The comparator drew 4.8 uA, and with EN low its lvt logic leaked about
+0.5 uA at fast_hot. Fix: one 0.25 uA unit, a 14-unit tail and 2 units for the
+second stage, CE and CL at a quarter unit, and the output logic PMOS at
+L = 0.5. Series supply switches were tried against the leakage and cost 20 ns
+at slow_cold, so they were removed.
+
+2.6 Comparator offset
+---------------------
+
+The random offset is 4.4 mV (one sigma, 30 fixed-seed samples at tt),
+against about 1 mV that the 95 % checks need. Cause: the NMOS load mirror.
+Degenerating it gave 94 to 117 ns at slow_cold, so it is not applied. Open.
+
+2.7 Ready flag
+--------------
+
+The bias ready flag's level check trips on the rising edge before the current
+is within 10 %, and it does not see a static current error. Open.
 
 2.3 Floating sense ground
 -------------------------
@@ -69,17 +125,67 @@ subcircuit must not do. Fix: a VSS port.
 3 Controller and start-up
 =========================
 
-3.1 Slow first cut of the controller
-------------------------------------
+3.1 Slow controller at slow_cold
+--------------------------------
 
-The first controller cut held S1 for far longer than the 100 to 150 ns
-target, and at slow_cold still 359 ns (controller bench).
+The first controller held S1 for 359 ns at slow_cold (controller bench).
+Cause: about 10 ns per gate at ss, 0.85 V and 0 C, over about six gates per
+handover (NOR3 stacks, latch, decode), on top of the delay cell. Fix: NAND
+set/reset latches with lvt devices and one level of decode. S1 is now 124,
+144 and 124 ns at tt, slow_cold and fast_hot.
+
+3.3 Delay cells
+---------------
+
+Current-starved delay cells biased from cmp_bias spread 1.98 times between
+fast_hot and slow_cold (107 to 213 ns), which no scaling fits into the 100 to
+150 ns window of S1. Fix: each delay is a res_high_po resistor charging a
+pfet_01v8 accumulation capacitor, with a trip inverter whose level rises at
+fast_hot. This departs from the current-starved cells of the specification,
+and the item stands in the open-item list.
+
+3.4 Dead time
+-------------
+
+P2 rose before P1 fell at fast_hot (-0.13 ns), and later 0.06 ns. Cause: a
+one-gate skew in the handover. Fix: a long-channel PMOS in the first buffer
+of each phase output delays every turn-on (3.8, 12.7 and 2.5 ns at tt,
+slow_cold and fast_hot).
 
 3.2 Backup switch well
 ----------------------
 
-The VSTOR-to-VLOC backup switch's n-well was forward-biased by up to 0.74 V
-when VLOC neared VSTOR. Cause: the well was tied to one side only.
+The VSTOR-to-VLOC backup switch's n-well was forward-biased by up to 0.8 V.
+Cause: the well was tied to one side, and in Dim the disabled VLOC comparator
+let the switch turn on with VLOC above VSTOR. Fix: a single lvt PMOS whose
+well sits on vmax, the higher of VLOC and VSTOR from two cross-coupled lvt
+PMOS with a 0.55 pF hold capacitor, turned on by a bias-free detect that runs
+whenever there is light (0.08 to 0.20 V forward at the three corners).
+
+3.5 Start-up operating point at slow_cold
+-----------------------------------------
+
+The start-up block's operating point failed at slow_cold. Cause: an
+nfet_01v8 sink at W = 0.42, L = 20 falls in a kit bin with a negative Pclm
+at ss. Fix: three W = 0.5, L = 16 devices in series.
+
+3.6 Backup switch too weak
+--------------------------
+
+The backup switch took 18 us to charge VLOC at slow_cold. Cause: pfet_01v8
+at L = 0.15 passes a few uA at 0.85 V. Fix: pfet_01v8_lvt, W = 14, L = 0.6
+(1.46 us).
+
+3.7 Replica limit and selector
+------------------------------
+
+The replica's VLOC limit first had the wrong polarity, so S7 never closed.
+Its VMAX selector then had a dead zone between VSTOR and VSTOR + |Vtp|, where
+VMAX sagged to 0.65 V and VLOC fed back into VCELL. A divider into an
+inverter threshold spread 13 % over the corners. Fix: one more inverter, a
+selector whose VLOC-side PMOS is always weakly on, 7 pF on VMAX, and a PMOS
+detector from VLOC with its gate on VSTOR (about 3 % over the corners). At tt
+VLOC peaks at 1.788 V with the cell open, only 12 mV under the limit.
 
 4 Scripts and benches
 =====================

@@ -121,6 +121,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1940 0 0 {name=CS model=cap_mim_m3_1 W=32 L=
 C {devices/lab_pin.sym} 0 1910 0 1 {name=l37 lab=VS}
 C {devices/lab_pin.sym} 0 1970 0 1 {name=l38 lab=VSS}
 T {2.1 pF on 180k gives about 0.4 us} 90 1920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1940 0 0 {name=CR model=cap_mim_m3_1 W=30 L=30 MF=17 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1910 0 1 {name=lcr1 lab=VR}
+C {devices/lab_pin.sym} 300 1970 0 1 {name=lcr2 lab=VSS}
+T {30 pF, holds VR against input-pair kick} 390 1920 0 0 0.2 0.2 {}
 T {pilot, 9/29 Vpilot} 460 -90 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_high_po.sym} 520 20 0 0 {name=RR1
 W=0.35
