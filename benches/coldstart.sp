@@ -22,7 +22,7 @@ Xtop cellnode pilotnode stornode 0 pdnode roltrip
 .control
 set num_threads=1
 option klu
-save v(cellnode) i(vicell) v(storsrc) i(vstor) v(xtop.p1) v(xtop.vloc) @r.xtop.rw_ib1[i]
+save v(cellnode) i(vicell) v(storsrc) i(vstor) v(xtop.p1) v(xtop.vloc) @r.xtop.rw_ib4[i]
 tran 1n $&tstop 0 2n uic
 
 let vcell = v(cellnode)
@@ -31,7 +31,7 @@ let vsrc  = v(storsrc)
 let istor = i(vstor)
 let p1    = v(xtop.p1)
 let vloc  = v(xtop.vloc)
-let ibias = @r.xtop.rw_ib1[i]
+let ibias = @r.xtop.rw_ib4[i]
 set wr_singlescale
 set wr_vecnames
 option numdgt=8

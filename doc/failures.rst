@@ -180,7 +180,7 @@ at L = 0.15 passes a few uA at 0.85 V. Fix: pfet_01v8_lvt, W = 14, L = 0.6
 ------------------------------
 
 The replica's VLOC limit first had the wrong polarity, so S7 never closed.
-Its VMAX selector then had a dead zone between VSTOR and VSTOR + |Vtp|, where
+Its VMAX selector then had a dead zone between VSTOR and VSTOR plus the PMOS threshold, where
 VMAX sagged to 0.65 V and VLOC fed back into VCELL. A divider into an
 inverter threshold spread 13 % over the corners. Fix: one more inverter, a
 selector whose VLOC-side PMOS is always weakly on, 7 pF on VMAX, and a PMOS

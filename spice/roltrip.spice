@@ -21,8 +21,8 @@ Rw_stor_bias VSTOR   stor_bias 1
 Rw_stor_sen  VSTOR   stor_sen  1
 Rw_stor_su   VSTOR   stor_su   1
 
-* bias line of CM, read by the start-up bench
-Rw_ib1       IB1     IB1_cm    10
+* bias line of CE, the first comparator enabled, read by the cold-start bench
+Rw_ib4       IB4     IB4_ce    10
 
 * ---------------------------------------------------------------- power stage
 Xs1  cell_s1 stor_s1 VLOC VSS P1 P2 P3 RUN TA BA TB BB pwr_slice
@@ -36,10 +36,10 @@ Xsen  cell_sen VPILOT stor_sen VLOC TA BA TB BB ENB VS VR VTA VBA VTB VBB VE VL 
 Xbias ENB OK stor_bias VSS IB1 IB2 IB3 IB4 IB5 ID1 ID2 ID3 ID4 cmp_bias
 
 * ---------------------------------------------------------------- comparators
-XCM VS  VR  CM ENC stor_cmp VSS IB1_cm cmp
+XCM VS  VR  CM ENC stor_cmp VSS IB1 cmp
 XCA VTA VBA CA ENC stor_cmp VSS IB2 cmp
 XCB VTB VBB CB ENC stor_cmp VSS IB3 cmp
-XCE VR  VE  CE ENB stor_cmp VSS IB4 cmp
+XCE VR  VE  CE ENB stor_cmp VSS IB4_ce cmp
 XCL VL  VS  CL ENC stor_cmp VSS IB5 cmp
 
 * ---------------------------------------------------------------- control

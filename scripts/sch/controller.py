@@ -85,7 +85,7 @@ class Sheet:
 
     def pmos(self, name, drain, gate, source, **keys):
         keys.setdefault("kind", "pfet_01v8_lvt")
-        keys.setdefault("l", 0.35)
+        keys.setdefault("l", 0.5)
         self.mos(name, drain=drain, gate=gate, source=source, **keys)
 
     def resistor(self, name, top, bottom, w=0.35, l=10, note=""):
@@ -118,7 +118,7 @@ class Sheet:
 
     # ---------------------------------------------------------------- gates
 
-    def inv(self, name, a, y, wn=0.42, wp=0.84, ln=0.15, lp=0.35, note="logic"):
+    def inv(self, name, a, y, wn=0.42, wp=0.84, ln=0.15, lp=0.5, note="logic"):
         self.pmos(f"{name}P", y, a, self.supply, w=wp, l=lp, note=note)
         self.nmos(f"{name}N", y, a, self.ground, w=wn, l=ln, note=note)
 

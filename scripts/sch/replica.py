@@ -97,8 +97,9 @@ class Sheet:
                      top, bottom, note, body="VSS")
 
     def inverter(self, name, output, source, supply, wp, wn, note, pmodel="pfet_01v8_lvt"):
-        # pfet_01v8 at L = 0.15 passes only about 1 uA/um at 0.85 V, slow_cold
-        length = 0.35 if pmodel.endswith("lvt") else 0.15
+        # pfet_01v8 at L = 0.15 passes only about 1 uA/um at 0.85 V, slow_cold;
+        # lvt at L = 0.5 leaks 14 times less than at 0.35 at fast_hot
+        length = 0.5 if pmodel.endswith("lvt") else 0.15
         self.mos(pmodel, f"{name}P", output, source, supply, supply, wp, length, note)
         self.mos("nfet_01v8", f"{name}N", output, source, "VSS", "VSS", wn, 0.15, "")
 
@@ -188,18 +189,18 @@ def bootstrap(sheet, phase):
 def output_drivers(sheet, phase):
     enable, enable_bar, shifted, shifted_bar = f"e{phase}", f"e{phase}b", f"h{phase}", f"h{phase}b"
     sheet.section(f"output switch drive, phase {phase}, VMAX")
-    sheet.mos("pfet_01v8_lvt", f"DE{phase}PA", enable, f"a{phase}", "VSTOR", "VSTOR", 0.84, 0.35,
+    sheet.mos("pfet_01v8_lvt", f"DE{phase}PA", enable, f"a{phase}", "VSTOR", "VSTOR", 0.84, 0.5,
               "NAND with the limit")
-    sheet.mos("pfet_01v8_lvt", f"DE{phase}PB", enable, "ok", "VSTOR", "VSTOR", 0.84, 0.35, "")
+    sheet.mos("pfet_01v8_lvt", f"DE{phase}PB", enable, "ok", "VSTOR", "VSTOR", 0.84, 0.5, "")
     sheet.mos("nfet_01v8", f"DE{phase}NA", enable, f"a{phase}", f"e{phase}n", "VSS", 0.84, 0.15, "")
     sheet.mos("nfet_01v8", f"DE{phase}NB", f"e{phase}n", "ok", "VSS", "VSS", 0.84, 0.15, "")
     sheet.inverter(f"DF{phase}", enable_bar, enable, "VSTOR", 0.84, 0.42, "")
     sheet.mos("nfet_01v8_lvt", f"LS{phase}N1", shifted_bar, enable, "VSS", "VSS", 1, 0.15,
               "level shifter to VMAX")
     sheet.mos("nfet_01v8_lvt", f"LS{phase}N2", shifted, enable_bar, "VSS", "VSS", 1, 0.15, "")
-    sheet.mos("pfet_01v8_lvt", f"LS{phase}P1", shifted_bar, shifted, "VMAX", "VMAX", 0.42, 0.35,
+    sheet.mos("pfet_01v8_lvt", f"LS{phase}P1", shifted_bar, shifted, "VMAX", "VMAX", 0.42, 0.5,
               "weak, lvt pull-down wins")
-    sheet.mos("pfet_01v8_lvt", f"LS{phase}P2", shifted, shifted_bar, "VMAX", "VMAX", 0.42, 0.35, "")
+    sheet.mos("pfet_01v8_lvt", f"LS{phase}P2", shifted, shifted_bar, "VMAX", "VMAX", 0.42, 0.5, "")
     sheet.inverter(f"DG{phase}", f"g{phase}x", shifted, "VMAX", 1, 0.5, "")
     sheet.inverter(f"DH{phase}", f"pG{phase}", f"g{phase}x", "VMAX", 6, 3, "S7 pair, about 0.3 pF")
     for net, value in [(enable, "5f"), (enable_bar, "5f"), (shifted, "3f"), (shifted_bar, "3f"),
