@@ -67,6 +67,18 @@ replica is pfet_01v8_lvt at L = 0.35 (66 uA for W = 6 at the same point),
 with the last low-side stages doubled. The slice bench then ran in 34 s at
 slow_cold.
 
+1.7 Storage drain at fast_hot
+-----------------------------
+
+The first whole-macro drain runs drew 17.5 uA from storage in the dark at
+fast_hot, against the specification's 5 uA. Reading each block's supply
+strap showed 3.6 uA in each slice, 5.6 uA in the replica and 3.6 uA in the
+controller. Cause: every other stage of an idle driver chain holds its
+pfet_01v8_lvt off, and at L = 0.35 that device leaks 65 nA/um at ff and 70 C
+(DC run), against 4.6 nA/um at L = 0.5. Fix: every logic and driver PMOS of
+pwr_slice, replica and controller is at L = 0.5, the last stages 1.4 times
+wider. The same run then drew 3.2 uA.
+
 2 Comparator, bias and sensing
 ==============================
 
@@ -121,6 +133,17 @@ is within 10 %, and it does not see a static current error. Open.
 
 The sense block tied its dividers to the global ground node, which a
 subcircuit must not do. Fix: a VSS port.
+
+2.8 Reference kicked by the comparators
+---------------------------------------
+
+In the first whole-macro run the converter started and stopped every few
+microseconds. VR, the pilot divider's tap, swung between 0 and 0.45 V each
+time the comparators were enabled, so CE fell, the controller went back to
+reset and the comparators were disabled again. Cause: VR has 0.37 Mohm behind
+it and carries the gates of two input pairs of about 2 pF, which the tail
+node kicks when a comparator turns on. Fix: 30 pF of MIM on VR. The pilot
+divider is never switched off, so VR is settled before every wake.
 
 3 Controller and start-up
 =========================

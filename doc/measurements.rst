@@ -46,14 +46,15 @@ through 20 ohm. It runs once with the share pulse and once with it held low,
 and reads the bottom-plate loss from the well junction current drawn outside
 the share phase, at the level it is drawn from.
 
-The following table gives the slice figures (slice bench).
+The following table gives the slice figures (slice bench, in the sign-off
+run).
 
 =========  ==========  ==========  ========  ==============  ================  ========
 Corner     Rout (ohm)  Efficiency  Charge    Loss, shared    Loss, not shared  Ratio
 =========  ==========  ==========  ========  ==============  ================  ========
-tt         300         74.1 %      98.3 %    46.5 uW         91.1 uW           0.534
-slow_cold  491         66.7 %      95.0 %    41.6 uW         79.0 uW           0.527
-fast_hot   272         73.1 %      99.0 %    56.8 uW         107.3 uW          0.529
+tt         301         74.1 %      98.3 %    52.1 uW         95.5 uW           0.546
+slow_cold  497         66.6 %      94.9 %    40.5 uW         77.4 uW           0.523
+fast_hot   270         73.6 %      98.9 %    56.8 uW         101.9 uW          0.558
 =========  ==========  ==========  ========  ==============  ================  ========
 
 Charge is the voltage of C1A at the end of its P1 phase over the cell
@@ -92,20 +93,22 @@ open item.
 =========================
 
 The following table gives the controller's state durations and power
-(controller bench, phases loaded with the slices' input gates).
+(controller bench in the sign-off run, phases loaded with the slices' input
+gates).
 
 =======================  ===========  ===========  ===========
 Figure                   tt           slow_cold    fast_hot
 =======================  ===========  ===========  ===========
-S1 / S3 (ns)             123.6/123.4  144.3/144.5  124.1/123.9
-S2 / S4 (ns)             28.4/28.5    32.4/32.5    27.7/27.6
-highest rate (MHz)       3.11         2.44         3.17
-power at that rate (uW)  6.67         4.14         11.9
-timeouts (us)            0.47, 2.54   0.52, 2.59   0.48, 2.67
-least dead time (ns)     3.8          12.7         2.5
+S1 / S3 (ns)             128.2/128.8  151.1/150.9  127.7/127.7
+S2 / S4 (ns)             30.1/29.8    34.8/34.8    30.0/30.2
+highest rate (MHz)       2.95         2.28         3.04
+power at that rate (uW)  6.49         3.96         8.01
+timeouts (us)            0.48, 2.58   0.54, 2.65   0.49, 2.71
+least dead time (ns)     4.8          14.6         3.2
 =======================  ===========  ===========  ===========
 
-The following table gives the start-up block's figures (startup bench).
+The following table gives the start-up block's figures (startup bench in the
+sign-off run).
 
 ==================================  =====  =========  ========
 Figure                              tt     slow_cold  fast_hot
@@ -120,19 +123,29 @@ backup well forward bias (V)        0.08   0.20       0.13
 5 Replica
 =========
 
-The replica bench drives the replica with the slices as its VLOC load. The
-following table gives its figures (replica bench, cell at 0.403 V; limit case
-with the cell open at 0.652 V through 40 ohm and the main stage idle).
+The replica bench drives the replica from phase sources with two slices as
+its VLOC load. The following table gives its figures (replica bench run with
+`signoff sim` at each corner, cell at 0.403 V; limit case with the cell open
+at 0.652 V through 40 ohm and the main stage idle).
 
 ==========================  =====  =========  ========
 Figure                      tt     slow_cold  fast_hot
 ==========================  =====  =========  ========
-VLOC running (V)            1.088  1.085      1.079
-replica input power (uW)    35.9   34.2       38.8
-VLOC maximum, limit (V)     1.788  1.750      1.774
-VLOC rise time, limit (us)  1.54   2.22       3.31
+VLOC running (V)            1.087  1.069      1.076
+replica input power (uW)    36.6   34.2       40.2
+VLOC maximum, limit (V)     1.786  1.757      1.775
+VLOC rise time, limit (us)  1.53   2.09       3.36
 ==========================  =====  =========  ========
 
 The replica's input power is over the 20 uW of the power budget, because the
 slices' high-side gates draw about 20 uA from VLOC at 2 MHz, not the 13 uA of
 the plan.
+
+6 Simulation time
+=================
+
+The whole macro costs about 7.1 CPU seconds per simulated microsecond at tt,
+6.9 at slow_cold and 5.1 at fast_hot while it switches at full light. These
+are the wall times of the typ bench's one-thread runs in the sign-off run over
+their 40 us, with the operating point included. A cold start, which idles for
+its first microseconds, costs 4.4, 4.9 and 3.8 s per us.

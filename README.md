@@ -41,7 +41,51 @@ raising or throttling its switching rate.
 | start-up | startup | light detect, enable, reset, backup switch, power-down |
 | top | spice/roltrip.spice | wiring only |
 
-RESULTS_TABLE
+## Results
+
+The following table gives the figures of the specification's rows, from the
+sign-off run `signoff run signoff/roltrip.toml` on the schematic (every block
+as transistors, junction areas and estimated wire loads, no layout yet). Each
+figure is the worst over the three corners (tt, slow_cold, fast_hot) and the
+conditions of its row, unless the row names one corner.
+
+| Row | Limit | Result | Worst at | Source |
+|---|---|---|---|---|
+| efficiency_typ | at least 60 % | 65.9 % | tt | typ bench, schematic |
+| efficiency | at least 50 % | 65.2 % | slow_cold | typ bench, schematic |
+| efficiency_extracted (stretch) | at least 66 % | 65.9 % on the schematic, not extracted | tt | typ bench, schematic |
+| cell_power_full | at least 90 % | 95.6 % | fast_hot, skew +3, 0.85 V | step bench, schematic |
+| cell_power_dim | at least 90 % | 99.0 % | fast_hot, skew +3, 0.85 V | step bench, schematic |
+| cold_start | at most 100 us | 23.0 us | slow_cold | coldstart bench, schematic |
+| cold_start_dim (stretch) | at most 100 us | 30.4 us | slow_cold | coldstart bench, schematic |
+| bias_startup | at most 20 us | 0.82 us | slow_cold | coldstart bench, schematic |
+| wake | at most 50 us | 10.0 us | slow_cold, 30 % light | wake bench, schematic |
+| drain_dark | at most 5 uA | 3.20 uA | fast_hot | drain bench, schematic |
+| drain_pd | at most 5 uA | 4.05 uA | fast_hot | drain bench, schematic |
+| control_power | at most 70 uW | 67.7 uW | tt | typ bench, schematic |
+| model_agreement | at most 3 points | not measured, the model is not written yet | | |
+
+The project holds its own rows beside these. The following table gives them
+from the same run.
+
+| Row | Limit | Result | Worst at | Source |
+|---|---|---|---|---|
+| charge_reuse, bottom-plate loss shared over not shared | at most 0.6 | 0.558 | fast_hot | slice bench, schematic |
+| drain_dim, light 0.1 and 0.15 | at most 5 uA | 3.90 uA | slow_cold, 0.15 | drain bench, schematic |
+| vloc_limit_cold | at most 1.8 V | 1.707 V | slow_cold | coldstart bench, schematic |
+| vloc_limit_wake | at most 1.8 V | 1.778 V | tt | wake bench, schematic |
+| check_delay, 95 % check through its dividers | at most 60 ns | 54.4 ns | slow_cold | cmp bench, schematic |
+| dead_time | at least 2 ns | 3.16 ns | fast_hot | controller bench, schematic |
+| backup_well, forward bias | at most 0.3 V | 0.195 V | slow_cold | startup bench, schematic |
+
+At tt and full light the typ bench shows a mean cell voltage of 410 mV (the
+maximum-power point is at 403 mV), 42 mV of ripple, a switching rate of
+2.09 MHz and VLOC at 1.11 V. The control power splits into 41.9 uW for the
+replica (its whole input, including the high-side gates it drives), 14.1 uW
+for the five comparators, 6.6 uW for the controller, 2.4 uW for the bias,
+2.4 uW for the sense dividers and 0.4 uW for the start-up block. The bias
+start is read on the bias line of CE, the comparator that is enabled together
+with the bias. Further block figures are in doc/measurements.rst.
 
 ## Set-up
 
@@ -81,6 +125,46 @@ everything that failed stands in signoff/pending, which CI prints.
 | tests/ | pytest cases; inputs written here are in tests/cases/ |
 | doc/ | measurements, design review, failures |
 
+## Simulation time
+
+Every row runs at every corner on every landing, so simulation time is a
+design budget. Each run is one ngspice thread. The whole macro costs about
+7.1 CPU seconds per simulated microsecond at tt, 6.9 at slow_cold and 5.1 at
+fast_hot while it switches at full light (typ bench, wall time of each
+one-thread run over its simulated time, operating point included). The
+following table gives each bench's CPU time over all its runs in the sign-off
+run above.
+
+| Bench | Runs | Simulated per run | CPU time |
+|---|---|---|---|
+| typ | 3 | 40 us | 767 s |
+| step | 12 | 85 us | 4185 s |
+| coldstart | 6 | 110 us | 2895 s |
+| wake | 6 | 62 us | 2197 s |
+| drain | 9 | 20 us | 200 s |
+| slice | 3 | 2 x 12 us | 86 s |
+| controller | 3 | | 160 s |
+| cmp | 3 | | 29 s |
+| startup | 3 | | 7 s |
+
+The sign-off run's spec check took 1440 s of wall time on 8 cores. CI_WALL
+
 ## History
 
-HISTORY
+The first landing builds every block as transistors on sky130A. The design
+follows the plan as fixed by its review (doc/design_review.rst), with these
+departures, each recorded with its cause in doc/failures.rst:
+
+- S6 and S7 are pfet_01v8_lvt at L = 0.35, because pfet_01v8 switches gave
+  2144 ohm per slice.
+- Every driver and logic PMOS on VSTOR or VLOC is pfet_01v8_lvt at L = 0.5.
+  pfet_01v8 at L = 0.15 barely conducts at 0.85 V at slow_cold, and lvt at
+  L = 0.35 leaked 17.5 uA from storage at fast_hot.
+- The controller's delay cells are res_high_po resistors charging MOS
+  capacitors, because current-starved cells biased from cmp_bias spread
+  twice as much as the state-duration window allows.
+- VR carries 30 pF, so the comparators' input pairs cannot kick the pilot
+  reference when they are enabled.
+
+What is not built yet (the model, the slice layout and its extraction, the
+planted faults and the datasheet) stands in signoff/pending, which CI prints.
