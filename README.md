@@ -101,7 +101,9 @@ with the packages in requirements.txt, and `signoff`, the sign-off command
 installed on this machine. `signoff run signoff/roltrip.toml` runs every bench
 at the tt, slow_cold and fast_hot corners and judges every row; its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed stands in signoff/pending, which CI prints.
+everything that failed stands in signoff/pending, which CI prints. The macro
+is at SIGNOFF OPEN: the real-number model and the slice layout are not built
+yet.
 
 ## Make targets
 
@@ -147,7 +149,10 @@ run above.
 | cmp | 3 | | 29 s |
 | startup | 3 | | 7 s |
 
-The sign-off run's spec check took 1440 s of wall time on 8 cores. CI_WALL
+The sign-off run's spec check took 1440 s of wall time on 8 cores. On a
+clean clone with an empty HOME, `.ci/run` took 1497 s of wall time (177 CPU
+minutes) on the same 8-core machine, of which the spec check took 1426 s, and
+ended in SIGNOFF OPEN.
 
 ## History
 
