@@ -153,11 +153,8 @@ def test_netlist_without_switches_fails(tmp_path):
 def test_switch_block(block, states):
     netlist = os.path.join(ROOT, "build", "netlist", f"{block}.spice")
     assert os.path.isfile(netlist), f"{netlist} is missing; netlist the xschem sheets first"
-    args = [netlist, case(states)]
     well_model = os.path.join(ROOT, "spice", "nwell.spice")
-    if os.path.isfile(well_model):
-        args += ["--include", well_model]
-    result, lines = run(*args)
+    result, lines = run(netlist, case(states), "--include", well_model)
     assert result.returncode == 0, result.stdout + result.stderr
     table = json.load(open(case(states)))["states"]
     assert set(lines) == set(table)
