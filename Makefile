@@ -34,7 +34,7 @@ typ step coldstart wake drain slice: netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # tests and sign-off
-test:
+test: netlist
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist

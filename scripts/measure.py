@@ -25,6 +25,7 @@ MIN_P1_SWING  = 0.1
 POWER_TARGET  = 0.9
 BIAS_BAND     = 0.1
 BIAS_FINAL    = 0.1
+HALVES_AGREE  = 0.5
 DEFAULT_CELL  = "spice/cell.json"
 US            = 1e-6
 
@@ -228,8 +229,19 @@ def measure_typ(wave, start, pmax):
     p_cell = window_mean(cell, begin, end)
     check_cell_power(p_cell, "in the window")
 
+    # A window that still drifts gives no steady figure
+    if len(begin) < 2:
+        raise MeasureError("the window holds one cycle, so its halves cannot be compared")
+    half = len(begin) // 2
+    first = window_mean(storage, begin[:half], end[:half]) / pmax * 100
+    second = window_mean(storage, begin[half:], end[half:]) / pmax * 100
+    if abs(second - first) > HALVES_AGREE:
+        raise MeasureError(f"efficiency is {first:.2f} % in the first half of the window and "
+                           f"{second:.2f} % in the second, more than {HALVES_AGREE} point apart")
+
     return [
         ("efficiency_pct", window_mean(storage, begin, end) / pmax * 100, 3),
+        ("eff_drift_pts",  second - first, 3),
         ("p_cell_pct",     p_cell / pmax * 100, 3),
         ("vcell_mean_mv",  window_mean(Trace(time, wave["vcell"]), begin, end) * 1e3, 2),
         ("vcell_ripple_mv", ripple(time, wave["vcell"], begin, end) * 1e3, 2),
@@ -257,6 +269,7 @@ def measure_step(wave, start, step, settle, width, pmax_full, pmax_dim):
     dim_begin, dim_end = cycles_between(edges, step + settle)
 
     cell = Trace(time, wave["vcell"] * wave["icell"])
+    storage = Trace(time, wave["vsrc"] * wave["istor"])
     vcell = Trace(time, wave["vcell"])
     p_full = window_mean(cell, full_begin, full_end)
     p_dim = window_mean(cell, dim_begin, dim_end)
@@ -268,6 +281,8 @@ def measure_step(wave, start, step, settle, width, pmax_full, pmax_dim):
         ("p_full_pct",    p_full / pmax_full * 100, 3),
         ("p_dim_pct",     p_dim / pmax_dim * 100, 3),
         ("p_dim_min_pct", p_dim_min / pmax_dim * 100, 3),
+        ("eff_full_pct",  window_mean(storage, full_begin, full_end) / pmax_full * 100, 3),
+        ("eff_dim_pct",   window_mean(storage, dim_begin, dim_end) / pmax_dim * 100, 3),
         ("vcell_full_mv", window_mean(vcell, full_begin, full_end) * 1e3, 2),
         ("vcell_dim_mv",  window_mean(vcell, dim_begin, dim_end) * 1e3, 2),
         ("f_full_mhz",    len(full_begin) / (full_end[-1] - full_begin[0]) / 1e6, 4),

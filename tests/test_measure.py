@@ -148,6 +148,25 @@ def test_typ_storage_discharge_is_reported(tmp_path):
     assert got["efficiency_pct"] == pytest.approx(-58.873, rel=1e-3)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_typ_drifting_window_fails(tmp_path, sign):
+    wave = steady_wave()
+    # Storage current moves 3 % over the run: about 0.7 point between the halves
+    wave["istor"] = 1.1e-3 * (1 + sign * 0.03 * wave["time"] / 20e-6)
+    path = write_wave(tmp_path, wave)
+    fails(["--wave", path, "typ", "--from-us", "4", "--pmax-uw", "1775"], message="apart")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_typ_small_drift_passes(tmp_path, sign):
+    wave = steady_wave()
+    wave["istor"] = 1.1e-3 * (1 + sign * 0.008 * wave["time"] / 20e-6)
+    path = write_wave(tmp_path, wave)
+    got = passes(["--wave", path, "typ", "--from-us", "4", "--pmax-uw", "1775"])
+    expected = 0.008 * 7.75e-6 / 20e-6 * VDD * 1.1e-3 / 1775e-6 * 100
+    assert got["eff_drift_pts"] == pytest.approx(sign * expected, rel=0.05)
+
+
 def test_typ_voltage_names_accepted(tmp_path):
     wave = steady_wave()
     names = ["time", "v(vcell)", "icell", "vsrc", "istor", "v(p1)", "V(VLOC)"]
@@ -174,7 +193,7 @@ def step_wave(dip_at, dip_level=0.5):
         "vcell": np.where(full, 0.4, 0.35),
         "icell": icell,
         "vsrc":  np.full_like(time, VDD),
-        "istor": np.full_like(time, 1e-3),
+        "istor": np.where(full, 1.1e-3, 0.2e-3),
         "p1":    p1,
         "vloc":  np.full_like(time, 1.1),
     }, period
@@ -193,6 +212,8 @@ def test_step_known_answer(tmp_path, dip_at, dip_level):
     assert got["f_full_mhz"] == pytest.approx(2.0, rel=1e-4)
     assert got["f_dim_mhz"] == pytest.approx(0.5, rel=1e-4)
     assert got["p_dim_min_pct"] == pytest.approx(dip_level * 100, abs=0.2)
+    assert got["eff_full_pct"] == pytest.approx(VDD * 1.1e-3 / 1775e-6 * 100, rel=1e-3)
+    assert got["eff_dim_pct"] == pytest.approx(VDD * 0.2e-3 / 315.24e-6 * 100, rel=1e-3)
 
     # The dim window runs from the first edge at or after 80 us to the last one
     begin, end = 80e-6 + RISE / 2, 98e-6 + RISE / 2
