@@ -3,11 +3,12 @@ step -- whole macro through a step from full to 30 % light
 * step.sp  tracking before and after a light step
 * ------------------------------------------------------------------
 
-.param skew    = 0
-.param tstep   = 25u
-.param dim     = 0.3
-.param tfree   = 0.2u
-.csparam tstop = 85u
+.param skew     = 0
+.param sigma_cm = 2m
+.param tstep    = 25u
+.param dim      = 0.3
+.param tfree    = 0.2u
+.csparam tstop  = 85u
 
 * ---------------------------------------------------------------- cell, pilot, storage
 Vlight lightnode 0 pwl(0 1 {tstep} 1 {tstep+100n} {dim})
@@ -23,6 +24,7 @@ Rpd pdsrc pdnode 1k
 
 .include spice/roltrip.spice
 Vskew skewnode 0 dc {skew}
+Vsigma sigmanode 0 dc {sigma_cm}
 
 Xtop cellnode pilotnode stornode 0 pdnode roltrip
 
@@ -34,14 +36,14 @@ set num_threads=1
 option klu
 
 * ---------------------------------------------------------------- mismatch skew
-* CM pair and the VR and VS dividers move by skew sigma, each in the
-* direction that raises the tracked cell voltage for positive skew.
+* CM's whole input-referred offset and the VR and VS divider ratios move by
+* skew sigma, each in the direction that raises the tracked cell voltage for
+* positive skew. The offset sigma is the bound of the comparator's sampled
+* offset row (6 mV at 3 sigma), so the skew is never smaller than the one
+* that the sample run measures. It is applied to the input pair.
 op
 let nsig = v(skewnode)
-let width = @m.xtop.xcm.xm1.msky130_fd_pr__pfet_01v8_lvt[w]
-let length = @m.xtop.xcm.xm1.msky130_fd_pr__pfet_01v8_lvt[l]
-let sigma_vt = 10.89e-3/sqrt(width*1e6*length*1e6)
-let shift = nsig*sqrt(2)*sigma_vt/2
+let shift = nsig*v(sigmanode)/2
 let d1 = @m.xtop.xcm.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto]
 let d2 = @m.xtop.xcm.xm2.msky130_fd_pr__pfet_01v8_lvt[delvto]
 alter @m.xtop.xcm.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto] = d1 + shift
