@@ -210,6 +210,21 @@ selector whose VLOC-side PMOS is always weakly on, 7 pF on VMAX, and a PMOS
 detector from VLOC with its gate on VSTOR (about 3 % over the corners). At tt
 VLOC peaks at 1.788 V with the cell open, only 12 mV under the limit.
 
+3.8 VLOC limit against the pilot
+--------------------------------
+
+The VLOC limit trips at VSTOR plus a PMOS threshold, so VLOC reaches 1.839 V
+in the typ bench at slow_cold with storage at 0.95 V. A limit that compares
+VLOC/10 (its own 2 Mohm divider, gated until enable) with a 7.75/29 tap of the
+pilot divider in a sixth comparator was tried: VLOC then peaked at 1.848 V in
+a 12 us typ run at slow_cold, 0.95 V. Cause: the comparator's input pair
+(about 2 pF a side) kicks both high-impedance taps when the comparators are
+enabled, from 0.134 to 0.321 V on the VLOC tap and from 0.173 to 0.219 V on
+the pilot tap with 9 pF, and they settle with about 2.7 us, so the limit sat
+near 1.9 V during the first rise of VLOC. On a share of CL's low bias line
+the comparator first took 5 us to decide. Not kept: the VSTOR-referred
+detector stays, and the item stands in the open-item list.
+
 4 Scripts and benches
 =====================
 
