@@ -13,9 +13,13 @@ Rbias  sbias vbias 20
 Xdut rstn run cm ca cb id1 id2 id3 id4 vstor 0 p1 p2 p3 controller
 
 * ------------------------------------------------------------ bias block
-* Kept on its own supply so that its current is not counted
+* Kept on its own supply so that its current is not counted. The enable
+* rises after the operating point, so the reference starts through its
+* own start-up as it does in the macro.
 Xbias ben ok vbias 0 ib1 ib2 ib3 ib4 ib5 id1 id2 id3 id4 cmp_bias
-Rben   vbias ben 1k
+Vben   ben_s 0 pwl(0 0 20n 0 22n {vdd})
+Rben   ben_s ben 1k
+Cben   ben 0 10f
 
 * ------------------------------------------------------------ stimulus
 * 0 to 0.5 us reset, free run to 5 us, CA low to 10 us, CM low to

@@ -160,12 +160,28 @@ set/reset latches with lvt devices and one level of decode. S1 is now 124,
 3.3 Delay cells
 ---------------
 
-Current-starved delay cells biased from cmp_bias spread 1.98 times between
-fast_hot and slow_cold (107 to 213 ns), which no scaling fits into the 100 to
-150 ns window of S1. Fix: each delay is a res_high_po resistor charging a
-pfet_01v8 accumulation capacitor, with a trip inverter whose level rises at
-fast_hot. This departs from the current-starved cells of the specification,
-and the item stands in the open-item list.
+Current-starved delay cells biased from cmp_bias first spread 1.98 times
+between fast_hot and slow_cold (107 to 213 ns), which no scaling fits into
+the 100 to 150 ns window of S1, and the first landing used res_high_po
+resistors charging MOS capacitors instead. The cells are now current-starved
+again, each discharging a pfet_01v8 accumulation capacitor into its own sink
+(ID1 to ID4, 0.310, 0.510 and 0.764 uA at slow_cold, tt and fast_hot), and
+three faults were met on the way (controller bench, schematic):
+
+- With an lvt trip inverter S1 spread 2.7 times (239 ns at slow_cold, 89 ns
+  at fast_hot). Cause: the trip level fell at slow_cold, so the swing grew
+  where the current was smallest. Fix: a regular-threshold nfet_01v8 trip
+  against a weak lvt PMOS load that is on only while the cell runs, so the
+  swing shrinks where the current is low. S1 now spreads 1.23 times (113 to
+  134 ns).
+- All four latches set at once at slow_cold after a timed-out state of
+  3.4 us, and P1 never rose again. Cause: the S1 cell's ramp was still
+  refilling, so its trip node still read done. Fix: an NMOS holds each trip
+  node low while its cell is idle, and a wider precharge on the S1 cell.
+- The fractional wait came out at 1.5 us instead of 2.5 us after a timeout.
+  Cause: its 7 pF ramp refilled only partly within one share phase. Fix:
+  precharge PMOS of W = 16 for the fractional wait and 4 for the 95 %
+  timeout.
 
 3.4 Dead time
 -------------
