@@ -42,3 +42,19 @@ signoff: netlist
 
 clean:
 	rm -rf build
+
+# slice layout and its extraction
+.PHONY: layout extract layout-png
+
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/pwr_slice.tcl >build/layout/magic.log 2>&1 </dev/null
+	! grep -q '^Error parsing' build/layout/magic.log
+	test -s build/layout/pwr_slice.gds
+
+extract: layout netlist
+	signoff extract signoff/pwr_slice.toml pwr_slice
+
+layout-png: layout
+	$(PYTHON) scripts/layout_png.py
