@@ -1,6 +1,6 @@
-bias reference start-up and currents
+bias reference start-up, currents and loop gain
 * ------------------------------------------------------------
-*  bias.sp  cmp_bias start-up, output current and drain
+*  bias.sp  cmp_bias start-up, ready flag, drain and return ratio
 * ------------------------------------------------------------
 
 * supply and enable
@@ -40,8 +40,83 @@ VM9 D9 ID4 0
 XL9 D9 VSTOR VSS load
 VH   HALF 0 {vdd/2}
 
+* ------------------------------------------------------------ loop cut
+* The loop cannot be opened inside the cell, so its core is repeated here
+* with the gate of MN2 cut from nbias. A 1 GH inductor closes the cut at DC,
+* so the copy keeps its own operating point, and a 1 F capacitor injects the
+* test signal at the gate. MN2R is a second MN2 whose gate stays on nbias,
+* so nbias keeps the load of the cut gate; its drain and source follow pbias
+* and degen through unity buffers and add no current to the core. Every
+* other gate on nbias and pbias is repeated at its size in the sheet, and
+* these lines must follow any change of MP1, MP2, MN1, MN2, RD or the loads.
+* The copy has no kick, so a nodeset steers it off the zero-current point,
+* and cut_nbias_err_mv shows that it sits where the cell settles.
+
+* core with the cut, on its own supply
+VCS   CSTOR 0 {vdd}
+XCP1 cnb cpb CSTOR CSTOR sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 mult=1 m=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0
+XCP2 cpb cpb CSTOR CSTOR sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 mult=1 m=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0
+XCN1 cnb cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=4 m=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+XCN2 cpb cgate cdeg VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=16 m=16
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+XCRD  VSS  cdeg VSS sky130_fd_pr__res_high_po W=0.35 L=204.7 mult=1
+CC1   cnb  0 2f
+XCNB  cnb  0 sky130_fd_pr__cap_mim_m3_1 W=38 L=38 MF=1 m=1
+CC2   cpb  0 2f
+CC3   cdeg 0 2f
+LCUT  cnb  cgate 1G
+CINJ  cgate TEST 1
+VTEST TEST 0 dc 0 ac 1
+.nodeset v(cnb)=0.43 v(cpb)=0.55
+
+* load of the cut gate
+ECPB  cpbr 0 cpb 0 1
+ECDG  cdgr 0 cdeg 0 1
+XCN2R cpbr cnb cdgr VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=16 m=16
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+
+* other gates on nbias: sinks IB1 to IB5, ID1 to ID4, level leg, kick release
+VSNK  SINK 0 0.5
+XCS1 SINK cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=4 m=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+XCS2 SINK cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=6 m=6
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+XCS3 SINK cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=6 m=6
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+XCS4 SINK cnb cs4 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=1 m=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+XCS4S cs4 cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=1 m=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+XCS5 SINK cnb cs5 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=2 m=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+XCS5S cs5 cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=2 m=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+XCD1 SINK cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=8 m=8
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+XCD2 SINK cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=8 m=8
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+XCD3 SINK cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=8 m=8
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+XCD4 SINK cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=8 m=8
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+XCLN SINK cnb cdg2 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=4 m=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+XCRL  VSS  cdg2 VSS sky130_fd_pr__res_high_po W=0.35 L=818.8 mult=1
+XCSD SINK cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 mult=1 m=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+
+* other gates on pbias: ramp source and level copy
+VSRC  SRC 0 0.4
+XCOK SRC cpb CSTOR CSTOR sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 mult=1 m=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XCLP SRC cpb CSTOR CSTOR sky130_fd_pr__pfet_01v8_lvt W=2.1 L=1 nf=1 mult=1 m=1
++ ad=0.609 as=0.609 pd=4.78 ps=4.78 nrd=0.1381 nrs=0.1381 sa=0 sb=0 sd=0
+
 .tran 2n 22u
-.save v(OK) v(EN) v(HALF) v(xdut.level) i(VST) i(VM1) i(VM4) i(VM6)
+.save v(OK) v(EN) v(HALF) v(xdut.level) v(xdut.kick) v(xdut.nbias) i(VST) i(VM1) i(VM4) i(VM6) v(cnb) v(cgate)
 
 .control
 run
@@ -60,23 +135,29 @@ let i_ib4_ua = ib4*1e6
 let i_id1_ua = id1*1e6
 let i_total_ua = -ion*1e6
 
-* ------------------------------------------------------------ timing
+* ------------------------------------------------------------ settling and ready
+* The bias has started once IB1 stays within 10 % of its final value, so
+* the last crossing of either bound counts.
 let low = 0.9*ib1
 let high = 1.1*ib1
 meas tran tlow when i(VM1)=low cross=last
 meas tran peak max i(VM1) from=2u to=22u
+let tsettle = tlow
+if peak gt high
+  meas tran thigh when i(VM1)=high cross=last
+  if thigh gt tlow
+    let tsettle = thigh
+  end
+end
 meas tran tok when v(OK)=v(HALF) rise=1
 meas tran tlevel when v(xdut.level)=v(HALF) rise=1 from=2u
 meas tran level_end find v(xdut.level) at=21u
-let bias_start_us = (tlow-2.001u)*1e6
+meas tran kick_end find v(xdut.kick) at=21u
+meas tran nbias_end find v(xdut.nbias) at=21u
+let bias_start_us = (tsettle-2.001u)*1e6
 let ok_delay_us = (tok-2.001u)*1e6
 let level_delay_us = (tlevel-2.001u)*1e6
 let overshoot_pct = (peak/ib1-1)*100
-
-* ------------------------------------------------------------ ready flag
-* OK must come after the bias has settled to within 10 % of its final
-* value. The level check alone trips on the rising edge, before the
-* overshoot has died away, so its own margin is printed as well.
 let ok_margin_us = ok_delay_us - bias_start_us
 let level_margin_us = level_delay_us - bias_start_us
 
@@ -92,5 +173,17 @@ echo "level_delay_us = $&level_delay_us"
 echo "level_margin_us = $&level_margin_us"
 echo "ok_margin_us = $&ok_margin_us"
 echo "level_end_v = $&level_end"
+echo "kick_end_v = $&kick_end"
+
+* ------------------------------------------------------------ return ratio
+op
+let cut_nbias_err_mv = (v(cnb)-tran1.nbias_end)*1000
+echo "cut_nbias_err_mv = $&cut_nbias_err_mv"
+ac dec 20 1k 10G
+let ratio = mag(v(cnb)/v(cgate))
+let loop_gain_peak = vecmax(ratio)
+let loop_gain_dc = ratio[0]
+echo "loop_gain_peak = $&loop_gain_peak"
+echo "loop_gain_dc = $&loop_gain_dc"
 .endc
 .end

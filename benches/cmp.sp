@@ -3,7 +3,11 @@ comparator delay through the plate dividers
 *  cmp.sp  CA read of a plate through sense
 * ------------------------------------------------------------
 .param vcell=0.4 over=0.01
-.param tstep1=3u tstep2=4u
+.param tstep1=8u tstep2=9u
+
+* The steps come 7 us after enable, because the comparator's own pbias node
+* takes about 2.5 us to charge at slow_cold and a step before that reads
+* the start-up, not the decision.
 
 * ------------------------------------------------------------ supplies
 VST  STOR   0 {vdd}
@@ -46,7 +50,7 @@ VH   HALF 0 {vdd/2}
 
 .csparam tstep1={tstep1}
 .csparam tstep2={tstep2}
-.tran 0.2n 5u
+.tran 0.2n 10u
 .save v(OUT) v(HALF) v(VTA) v(VBA) i(VCP) i(VST)
 
 .control
@@ -64,8 +68,8 @@ end
 
 * ------------------------------------------------------------ currents
 meas tran icmpoff avg i(VCP) from=0.5u to=0.95u
-meas tran icmp avg i(VCP) from=2.5u to=2.95u
-meas tran istor avg i(VST) from=2.5u to=2.95u
+meas tran icmp avg i(VCP) from=7.5u to=7.95u
+meas tran istor avg i(VST) from=7.5u to=7.95u
 let i_cmp_ua = -icmp*1e6
 let i_cmp_off_na = -icmpoff*1e9
 let i_sense_stor_ua = -istor*1e6
