@@ -62,9 +62,8 @@ XCN1 cnb cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=4 m=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 XCN2 cpb cgate cdeg VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=16 m=16
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-XCRD  VSS  cdeg VSS sky130_fd_pr__res_high_po W=0.35 L=204.7 mult=1
+XCRD  VSS  cdeg VSS sky130_fd_pr__res_high_po W=0.35 L=51.0 mult=1
 CC1   cnb  0 2f
-XCNB  cnb  0 sky130_fd_pr__cap_mim_m3_1 W=38 L=38 MF=1 m=1
 CC2   cpb  0 2f
 CC3   cdeg 0 2f
 LCUT  cnb  cgate 1G
@@ -80,31 +79,31 @@ XCN2R cpbr cnb cdgr VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=16 m=16
 
 * other gates on nbias: sinks IB1 to IB5, ID1 to ID4, level leg, kick release
 VSNK  SINK 0 0.5
-XCS1 SINK cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=4 m=4
+XCS1 SINK cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=1 m=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-XCS2 SINK cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=6 m=6
+XCS2 SINK cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=1 m=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-XCS3 SINK cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=6 m=6
+XCS3 SINK cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=1 m=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 XCS4 SINK cnb cs4 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=1 m=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-XCS4S cs4 cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=1 m=1
+XCS4S cs4 cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 mult=1 m=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-XCS5 SINK cnb cs5 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=2 m=2
+XCS5 SINK cnb cs5 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=1 m=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-XCS5S cs5 cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=2 m=2
+XCS5S cs5 cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 mult=1 m=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-XCD1 SINK cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=8 m=8
+XCD1 SINK cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=2 m=2
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-XCD2 SINK cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=8 m=8
+XCD2 SINK cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=2 m=2
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-XCD3 SINK cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=8 m=8
+XCD3 SINK cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=2 m=2
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-XCD4 SINK cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=8 m=8
+XCD4 SINK cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=2 m=2
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 XCLN SINK cnb cdg2 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=4 m=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-XCRL  VSS  cdg2 VSS sky130_fd_pr__res_high_po W=0.35 L=818.8 mult=1
+XCRL  VSS  cdg2 VSS sky130_fd_pr__res_high_po W=0.35 L=204.7 mult=1
 XCSD SINK cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 mult=1 m=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 
@@ -112,8 +111,8 @@ XCSD SINK cnb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 mult=1 m=1
 VSRC  SRC 0 0.4
 XCOK SRC cpb CSTOR CSTOR sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 mult=1 m=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-XCLP SRC cpb CSTOR CSTOR sky130_fd_pr__pfet_01v8_lvt W=2.1 L=1 nf=1 mult=1 m=1
-+ ad=0.609 as=0.609 pd=4.78 ps=4.78 nrd=0.1381 nrs=0.1381 sa=0 sb=0 sd=0
+XCLP SRC cpb CSTOR CSTOR sky130_fd_pr__pfet_01v8_lvt W=2.2 L=1 nf=1 mult=1 m=1
++ ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.1318 nrs=0.1318 sa=0 sb=0 sd=0
 
 .tran 2n 22u
 .save v(OK) v(EN) v(HALF) v(xdut.level) v(xdut.kick) v(xdut.nbias) i(VST) i(VM1) i(VM4) i(VM6) v(cnb) v(cgate)

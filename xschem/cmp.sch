@@ -166,9 +166,9 @@ C {devices/lab_pin.sym} 540 340 0 1 {name=l33 lab=tail}
 C {devices/lab_pin.sym} 500 340 0 0 {name=l34 lab=INN}
 T {matched to M1} 630 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 500 0 0 {name=M3
-L=1.3
-W=16
-nf=2
+L=0.5
+W=8
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -183,11 +183,11 @@ C {devices/lab_pin.sym} 540 470 0 1 {name=l35 lab=load}
 C {devices/lab_pin.sym} 540 530 0 1 {name=l36 lab=VSS}
 C {devices/lab_pin.sym} 540 500 0 1 {name=l37 lab=VSS}
 C {devices/lab_pin.sym} 500 500 0 0 {name=l38 lab=load}
-T {WL 21 um2, 1.2 mV of threshold sigma. A larger mirror slows the 95 % check past 60 ns at slow_cold} 630 480 0 0 0.2 0.2 {}
+T {W 8 keeps VGS low, so the pair keeps VSD at low common mode. This mirror sets most of the offset (sigma about 4.4 mV against 0.99 mV from the pair)} 630 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 660 0 0 {name=M4
-L=1.3
-W=16
-nf=2
+L=0.5
+W=8
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -233,9 +233,9 @@ T {wire} 550 1290 0 0 0.2 0.2 {}
 T {second stage} 980 -90 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 20 0 0 {name=M6
 L=1
-W=10
+W=8
 nf=2
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -249,7 +249,7 @@ C {devices/lab_pin.sym} 1060 -10 0 1 {name=l55 lab=VSTOR}
 C {devices/lab_pin.sym} 1060 50 0 1 {name=l56 lab=stage2}
 C {devices/lab_pin.sym} 1060 20 0 1 {name=l57 lab=VSTOR}
 C {devices/lab_pin.sym} 1020 20 0 0 {name=l58 lab=pbias}
-T {1.25 units. A weaker pull-up speeds the rise of OUT, and the fall still makes 60 ns at slow_cold} 1150 0 0 0 0.2 0.2 {}
+T {2 units, 0.5 uA pull-up sets the stage2 rise} 1150 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 180 0 0 {name=M5
 L=0.5
 W=3
@@ -473,7 +473,7 @@ C {devices/lab_pin.sym} 2100 -10 0 1 {name=l201 lab=VSTOR}
 C {devices/lab_pin.sym} 2100 50 0 1 {name=l202 lab=hyst}
 C {devices/lab_pin.sym} 2100 20 0 1 {name=l203 lab=VSTOR}
 C {devices/lab_pin.sym} 2060 20 0 0 {name=l204 lab=pbias}
-T {Narrow lvt runs about 3x its W/L ratio. CE on its trickle injects about 2 nA into the 370k pilot tap, a main comparator 8 to 12 times as much into a 30k plate tap} 2190 0 0 0 0.2 0.2 {}
+T {Narrow lvt runs about 3x its W/L ratio. About 4 nA in CE gives 1 % hysteresis on the 370k pilot tap. A main comparator injects 4 times as much, 0.5 mV on a 30k plate tap} 2190 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 180 0 0 {name=MH2
 L=0.15
 W=0.42

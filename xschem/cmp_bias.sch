@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 20 310 0 1 {name=l9 lab=nbias}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 20 340 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} -20 340 0 0 {name=l12 lab=nbias}
-T {four units, 0.27 uA in all, in weak inversion so the loop gain stays low} 110 320 0 0 0.2 0.2 {}
+T {4 sink units, 1 uA} 110 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 500 0 0 {name=MN2
 L=2
 W=1
@@ -83,25 +83,21 @@ C {devices/lab_pin.sym} 20 470 0 1 {name=l13 lab=pbias}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l14 lab=degen}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l16 lab=nbias}
-T {16 units, ratio 4} 110 480 0 0 0.2 0.2 {}
+T {16 units, ratio 4 in weak inversion} 110 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 660 0 0 {name=RD
 W=0.35
-L=204.7
+L=51.0
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 630 0 1 {name=l17 lab=degen}
 C {devices/lab_pin.sym} 0 690 0 1 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l19 lab=VSS}
-T {about 190k, n Ut ln4 / R = 0.27 uA} 90 640 0 0 0.2 0.2 {}
+T {about 48k, sets n Ut ln4 / R = 1 uA} 90 640 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 820 0 0 {name=C1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 0 790 0 1 {name=l20 lab=nbias}
 C {devices/lab_pin.sym} 0 850 0 1 {name=l21 lab=VSS}
 T {wire} 30 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 6000 820 0 0 {name=CNB model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 6000 790 0 1 {name=l20n lab=nbias}
-C {devices/lab_pin.sym} 6000 850 0 1 {name=l21n lab=VSS}
-T {2.9 pF, holds nbias and so CE's line while the stage switches} 5940 865 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 980 0 0 {name=C2 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 0 950 0 1 {name=l22 lab=pbias}
 C {devices/lab_pin.sym} 0 1010 0 1 {name=l23 lab=VSS}
@@ -213,7 +209,7 @@ C {devices/lab_pin.sym} 500 880 0 0 {name=l47 lab=ENB}
 T {weak pull-up, under 0.1 uA once running} 630 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1040 0 0 {name=MSD
 L=0.5
-W=4
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -229,7 +225,7 @@ C {devices/lab_pin.sym} 540 1010 0 1 {name=l48 lab=kick}
 C {devices/lab_pin.sym} 540 1070 0 1 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 540 1040 0 1 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} 500 1040 0 0 {name=l51 lab=nbias}
-T {W 4, so the kick sits near VSS once the loop runs and leaves its current alone} 630 1020 0 0 0.2 0.2 {}
+T {releases the kick once nbias is up} 630 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1200 0 0 {name=MSR
 L=0.15
 W=0.42
@@ -250,7 +246,7 @@ C {devices/lab_pin.sym} 540 1200 0 1 {name=l54 lab=VSS}
 C {devices/lab_pin.sym} 500 1200 0 0 {name=l55 lab=ENB}
 T {clears the kick while disabled} 630 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1360 0 0 {name=MSK
-L=4
+L=1
 W=0.42
 nf=1
 mult=1
@@ -292,10 +288,10 @@ C {devices/lab_pin.sym} 1060 50 0 1 {name=l63 lab=ramp}
 C {devices/lab_pin.sym} 1060 20 0 1 {name=l64 lab=VSTOR}
 C {devices/lab_pin.sym} 1020 20 0 0 {name=l65 lab=pbias}
 T {quarter copy of the reference current} 1150 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 180 0 0 {name=COK model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 180 0 0 {name=COK model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 150 0 1 {name=l66 lab=ramp}
 C {devices/lab_pin.sym} 1040 210 0 1 {name=l67 lab=VSS}
-T {0.4 pF, about 2 us to the inverter threshold} 1130 160 0 0 0.2 0.2 {}
+T {0.8 pF, about 1 us to the inverter threshold} 1130 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 340 0 0 {name=MOR
 L=0.15
 W=0.42
@@ -400,7 +396,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 20 0 0 {name=MOIB1
 L=2
 W=1
 nf=1
-mult=4
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -414,12 +410,12 @@ C {devices/lab_pin.sym} 1580 -10 0 1 {name=l90 lab=IB1}
 C {devices/lab_pin.sym} 1580 50 0 1 {name=l91 lab=VSS}
 C {devices/lab_pin.sym} 1580 20 0 1 {name=l92 lab=VSS}
 C {devices/lab_pin.sym} 1540 20 0 0 {name=l93 lab=nbias}
-T {0.27 uA, matched to MN1} 1670 0 0 0 0.2 0.2 {}
+T {0.25 uA, one unit} 1670 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 180 0 0 {name=MOIB2
 L=2
 W=1
 nf=1
-mult=6
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -433,12 +429,12 @@ C {devices/lab_pin.sym} 1580 150 0 1 {name=l94 lab=IB2}
 C {devices/lab_pin.sym} 1580 210 0 1 {name=l95 lab=VSS}
 C {devices/lab_pin.sym} 1580 180 0 1 {name=l96 lab=VSS}
 C {devices/lab_pin.sym} 1540 180 0 0 {name=l97 lab=nbias}
-T {six units, 0.39 uA, for the speed of CA} 1670 160 0 0 0.2 0.2 {}
+T {0.25 uA, one unit} 1670 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 340 0 0 {name=MOIB3
 L=2
 W=1
 nf=1
-mult=6
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -452,7 +448,7 @@ C {devices/lab_pin.sym} 1580 310 0 1 {name=l98 lab=IB3}
 C {devices/lab_pin.sym} 1580 370 0 1 {name=l99 lab=VSS}
 C {devices/lab_pin.sym} 1580 340 0 1 {name=l100 lab=VSS}
 C {devices/lab_pin.sym} 1540 340 0 0 {name=l101 lab=nbias}
-T {six units, 0.39 uA, for the speed of CB} 1670 320 0 0 0.2 0.2 {}
+T {0.25 uA, one unit} 1670 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 500 0 0 {name=MOIB4
 L=2
 W=1
@@ -471,12 +467,12 @@ C {devices/lab_pin.sym} 1580 470 0 1 {name=l102 lab=IB4}
 C {devices/lab_pin.sym} 1580 530 0 1 {name=l103 lab=ib4_s}
 C {devices/lab_pin.sym} 1580 500 0 1 {name=l104 lab=VSS}
 C {devices/lab_pin.sym} 1540 500 0 0 {name=l105 lab=nbias}
-T {about 0.035 uA for CE, which must run in Dim on a trickle} 1670 480 0 0 0.2 0.2 {}
+T {about 0.06 uA for CE and CL, which need no speed} 1670 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 660 0 0 {name=MOIB5
 L=2
 W=1
 nf=1
-mult=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -490,12 +486,12 @@ C {devices/lab_pin.sym} 1580 630 0 1 {name=l106 lab=IB5}
 C {devices/lab_pin.sym} 1580 690 0 1 {name=l107 lab=ib5_s}
 C {devices/lab_pin.sym} 1580 660 0 1 {name=l108 lab=VSS}
 C {devices/lab_pin.sym} 1540 660 0 0 {name=l109 lab=nbias}
-T {about 0.07 uA for CL, which needs no speed} 1670 640 0 0 0.2 0.2 {}
+T {as IB4} 1670 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 820 0 0 {name=MOID1
 L=2
 W=1
 nf=1
-mult=8
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -509,12 +505,12 @@ C {devices/lab_pin.sym} 1580 790 0 1 {name=l110 lab=ID1}
 C {devices/lab_pin.sym} 1580 850 0 1 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} 1580 820 0 1 {name=l112 lab=VSS}
 C {devices/lab_pin.sym} 1540 820 0 0 {name=l113 lab=nbias}
-T {0.54 uA, eight units} 1670 800 0 0 0.2 0.2 {}
+T {0.5 uA} 1670 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 980 0 0 {name=MOID2
 L=2
 W=1
 nf=1
-mult=8
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -528,12 +524,12 @@ C {devices/lab_pin.sym} 1580 950 0 1 {name=l114 lab=ID2}
 C {devices/lab_pin.sym} 1580 1010 0 1 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 1580 980 0 1 {name=l116 lab=VSS}
 C {devices/lab_pin.sym} 1540 980 0 0 {name=l117 lab=nbias}
-T {0.54 uA, eight units} 1670 960 0 0 0.2 0.2 {}
+T {0.5 uA} 1670 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 1140 0 0 {name=MOID3
 L=2
 W=1
 nf=1
-mult=8
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -547,12 +543,12 @@ C {devices/lab_pin.sym} 1580 1110 0 1 {name=l118 lab=ID3}
 C {devices/lab_pin.sym} 1580 1170 0 1 {name=l119 lab=VSS}
 C {devices/lab_pin.sym} 1580 1140 0 1 {name=l120 lab=VSS}
 C {devices/lab_pin.sym} 1540 1140 0 0 {name=l121 lab=nbias}
-T {0.54 uA, eight units} 1670 1120 0 0 0.2 0.2 {}
+T {0.5 uA} 1670 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 1300 0 0 {name=MOID4
 L=2
 W=1
 nf=1
-mult=8
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -566,10 +562,10 @@ C {devices/lab_pin.sym} 1580 1270 0 1 {name=l122 lab=ID4}
 C {devices/lab_pin.sym} 1580 1330 0 1 {name=l123 lab=VSS}
 C {devices/lab_pin.sym} 1580 1300 0 1 {name=l124 lab=VSS}
 C {devices/lab_pin.sym} 1540 1300 0 0 {name=l125 lab=nbias}
-T {0.54 uA, eight units} 1670 1280 0 0 0.2 0.2 {}
+T {0.5 uA} 1670 1280 0 0 0.2 0.2 {}
 T {output sinks, quarter units} 2020 -90 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 20 0 0 {name=MOIB4S
-L=2
+L=8
 W=1
 nf=1
 mult=1
@@ -586,12 +582,12 @@ C {devices/lab_pin.sym} 2100 -10 0 1 {name=l300 lab=ib4_s}
 C {devices/lab_pin.sym} 2100 50 0 1 {name=l301 lab=VSS}
 C {devices/lab_pin.sym} 2100 20 0 1 {name=l302 lab=VSS}
 C {devices/lab_pin.sym} 2060 20 0 0 {name=l303 lab=nbias}
-T {L 2, about half a unit with MOIB4} 2190 0 0 0 0.2 0.2 {}
+T {L 8, a quarter unit with the upper device} 2190 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 180 0 0 {name=MOIB5S
-L=2
+L=8
 W=1
 nf=1
-mult=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -605,11 +601,11 @@ C {devices/lab_pin.sym} 2100 150 0 1 {name=l304 lab=ib5_s}
 C {devices/lab_pin.sym} 2100 210 0 1 {name=l305 lab=VSS}
 C {devices/lab_pin.sym} 2100 180 0 1 {name=l306 lab=VSS}
 C {devices/lab_pin.sym} 2060 180 0 0 {name=l307 lab=nbias}
-T {two units under two, about one unit} 2190 160 0 0 0.2 0.2 {}
+T {L 8, a quarter unit with the upper device} 2190 160 0 0 0.2 0.2 {}
 T {level check} 2540 -90 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 20 0 0 {name=MLP
 L=1
-W=2.1
+W=2.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -625,7 +621,7 @@ C {devices/lab_pin.sym} 2620 -10 0 1 {name=l310 lab=VSTOR}
 C {devices/lab_pin.sym} 2620 50 0 1 {name=l311 lab=level}
 C {devices/lab_pin.sym} 2620 20 0 1 {name=l312 lab=VSTOR}
 C {devices/lab_pin.sym} 2580 20 0 0 {name=l313 lab=pbias}
-T {0.2625 of the PMOS current, trips near 92 % of the final current} 2710 0 0 0 0.2 0.2 {}
+T {0.275 of the PMOS current, 10 % above the sink copy} 2710 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 180 0 0 {name=MLN
 L=2
 W=1
@@ -644,17 +640,17 @@ C {devices/lab_pin.sym} 2620 150 0 1 {name=l314 lab=level}
 C {devices/lab_pin.sym} 2620 210 0 1 {name=l315 lab=degen2}
 C {devices/lab_pin.sym} 2620 180 0 1 {name=l316 lab=VSS}
 C {devices/lab_pin.sym} 2580 180 0 0 {name=l317 lab=nbias}
-T {four units, as MN1} 2710 160 0 0 0.2 0.2 {}
+T {quarter copy of MN2 and RD} 2710 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 340 0 0 {name=RL
 W=0.35
-L=818.8
+L=204.7
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2600 310 0 1 {name=l318 lab=degen2}
 C {devices/lab_pin.sym} 2600 370 0 1 {name=l319 lab=VSS}
 C {devices/lab_pin.sym} 2580 340 0 0 {name=l320 lab=VSS}
-T {4 RD, so this leg carries a quarter of the final current whatever the core carries. Below 92 % of it the PMOS copy loses and level stays low} 2690 320 0 0 0.2 0.2 {}
+T {4 RD. Below the operating point the degenerated copy sinks more than the PMOS copy, so level stays low until the loop has settled} 2690 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 500 0 0 {name=MLR
 L=0.15
 W=0.42

@@ -391,17 +391,17 @@ C {devices/lab_pin.sym} 500 4500 0 0 {name=l125 lab=VSS}
 T {storage, 5/29 VSTOR} 980 -90 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 20 0 0 {name=RE1
 W=0.35
-L=186.4
+L=67.6
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1040 -10 0 1 {name=l126 lab=VSTOR}
 C {devices/lab_pin.sym} 1040 50 0 1 {name=l127 lab=e_1}
 C {devices/lab_pin.sym} 1020 20 0 0 {name=l128 lab=VSS}
-T {5/29 of VSTOR on 178 um units, which cut its Dim drain to a third. RE1 is 8.2 um longer to offset the foot switch, so CE enables at 1.86 Vpilot = 1.035 VSTOR at tt} 1130 0 0 0 0.2 0.2 {}
+T {5/29 of VSTOR. RE1 is 0.14 unit long to offset the foot switch, so CE enables at 1.86 Vpilot = 1.035 VSTOR at tt} 1130 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 180 0 0 {name=RE2
 W=0.35
-L=178.2
+L=59.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -410,7 +410,7 @@ C {devices/lab_pin.sym} 1040 210 0 1 {name=l130 lab=e_2}
 C {devices/lab_pin.sym} 1020 180 0 0 {name=l131 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1040 340 0 0 {name=RE3
 W=0.35
-L=178.2
+L=59.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -419,7 +419,7 @@ C {devices/lab_pin.sym} 1040 370 0 1 {name=l133 lab=e_3}
 C {devices/lab_pin.sym} 1020 340 0 0 {name=l134 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1040 500 0 0 {name=RE4
 W=0.35
-L=178.2
+L=59.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -428,7 +428,7 @@ C {devices/lab_pin.sym} 1040 530 0 1 {name=l136 lab=e_4}
 C {devices/lab_pin.sym} 1020 500 0 0 {name=l137 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1040 660 0 0 {name=RE5
 W=0.35
-L=178.2
+L=59.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -437,7 +437,7 @@ C {devices/lab_pin.sym} 1040 690 0 1 {name=l139 lab=e_5}
 C {devices/lab_pin.sym} 1020 660 0 0 {name=l140 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1040 820 0 0 {name=RE6
 W=0.35
-L=178.2
+L=59.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -446,7 +446,7 @@ C {devices/lab_pin.sym} 1040 850 0 1 {name=l142 lab=e_6}
 C {devices/lab_pin.sym} 1020 820 0 0 {name=l143 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1040 980 0 0 {name=RE7
 W=0.35
-L=178.2
+L=59.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -455,7 +455,7 @@ C {devices/lab_pin.sym} 1040 1010 0 1 {name=l145 lab=e_7}
 C {devices/lab_pin.sym} 1020 980 0 0 {name=l146 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1040 1140 0 0 {name=RE8
 W=0.35
-L=178.2
+L=59.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -464,7 +464,7 @@ C {devices/lab_pin.sym} 1040 1170 0 1 {name=l148 lab=e_8}
 C {devices/lab_pin.sym} 1020 1140 0 0 {name=l149 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1040 1300 0 0 {name=RE9
 W=0.35
-L=178.2
+L=59.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -473,7 +473,7 @@ C {devices/lab_pin.sym} 1040 1330 0 1 {name=l151 lab=e_9}
 C {devices/lab_pin.sym} 1020 1300 0 0 {name=l152 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1040 1460 0 0 {name=RE10
 W=0.35
-L=178.2
+L=59.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -482,7 +482,7 @@ C {devices/lab_pin.sym} 1040 1490 0 1 {name=l154 lab=e_10}
 C {devices/lab_pin.sym} 1020 1460 0 0 {name=l155 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1040 1620 0 0 {name=RE11
 W=0.35
-L=178.2
+L=59.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -491,7 +491,7 @@ C {devices/lab_pin.sym} 1040 1650 0 1 {name=l157 lab=e_11}
 C {devices/lab_pin.sym} 1020 1620 0 0 {name=l158 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1040 1780 0 0 {name=RE12
 W=0.35
-L=178.2
+L=59.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -500,7 +500,7 @@ C {devices/lab_pin.sym} 1040 1810 0 1 {name=l160 lab=e_12}
 C {devices/lab_pin.sym} 1020 1780 0 0 {name=l161 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1040 1940 0 0 {name=RE13
 W=0.35
-L=178.2
+L=59.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -509,7 +509,7 @@ C {devices/lab_pin.sym} 1040 1970 0 1 {name=l163 lab=e_13}
 C {devices/lab_pin.sym} 1020 1940 0 0 {name=l164 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1040 2100 0 0 {name=RE14
 W=0.35
-L=178.2
+L=59.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -518,7 +518,7 @@ C {devices/lab_pin.sym} 1040 2130 0 1 {name=l166 lab=e_14}
 C {devices/lab_pin.sym} 1020 2100 0 0 {name=l167 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1040 2260 0 0 {name=RE15
 W=0.35
-L=178.2
+L=59.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -527,7 +527,7 @@ C {devices/lab_pin.sym} 1040 2290 0 1 {name=l169 lab=e_15}
 C {devices/lab_pin.sym} 1020 2260 0 0 {name=l170 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1040 2420 0 0 {name=RE16
 W=0.35
-L=178.2
+L=59.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -536,7 +536,7 @@ C {devices/lab_pin.sym} 1040 2450 0 1 {name=l172 lab=e_16}
 C {devices/lab_pin.sym} 1020 2420 0 0 {name=l173 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1040 2580 0 0 {name=RE17
 W=0.35
-L=178.2
+L=59.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -545,7 +545,7 @@ C {devices/lab_pin.sym} 1040 2610 0 1 {name=l175 lab=e_17}
 C {devices/lab_pin.sym} 1020 2580 0 0 {name=l176 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1040 2740 0 0 {name=RE18
 W=0.35
-L=178.2
+L=59.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -554,7 +554,7 @@ C {devices/lab_pin.sym} 1040 2770 0 1 {name=l178 lab=e_18}
 C {devices/lab_pin.sym} 1020 2740 0 0 {name=l179 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1040 2900 0 0 {name=RE19
 W=0.35
-L=178.2
+L=59.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -563,7 +563,7 @@ C {devices/lab_pin.sym} 1040 2930 0 1 {name=l181 lab=e_19}
 C {devices/lab_pin.sym} 1020 2900 0 0 {name=l182 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1040 3060 0 0 {name=RE20
 W=0.35
-L=178.2
+L=59.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -572,7 +572,7 @@ C {devices/lab_pin.sym} 1040 3090 0 1 {name=l184 lab=e_20}
 C {devices/lab_pin.sym} 1020 3060 0 0 {name=l185 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1040 3220 0 0 {name=RE21
 W=0.35
-L=178.2
+L=59.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -581,7 +581,7 @@ C {devices/lab_pin.sym} 1040 3250 0 1 {name=l187 lab=e_21}
 C {devices/lab_pin.sym} 1020 3220 0 0 {name=l188 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1040 3380 0 0 {name=RE22
 W=0.35
-L=178.2
+L=59.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -590,7 +590,7 @@ C {devices/lab_pin.sym} 1040 3410 0 1 {name=l190 lab=e_22}
 C {devices/lab_pin.sym} 1020 3380 0 0 {name=l191 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1040 3540 0 0 {name=RE23
 W=0.35
-L=178.2
+L=59.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -599,7 +599,7 @@ C {devices/lab_pin.sym} 1040 3570 0 1 {name=l193 lab=e_23}
 C {devices/lab_pin.sym} 1020 3540 0 0 {name=l194 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1040 3700 0 0 {name=RE24
 W=0.35
-L=178.2
+L=59.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -608,7 +608,7 @@ C {devices/lab_pin.sym} 1040 3730 0 1 {name=l196 lab=VE}
 C {devices/lab_pin.sym} 1020 3700 0 0 {name=l197 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1040 3860 0 0 {name=RE25
 W=0.35
-L=178.2
+L=59.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -617,7 +617,7 @@ C {devices/lab_pin.sym} 1040 3890 0 1 {name=l199 lab=e_25}
 C {devices/lab_pin.sym} 1020 3860 0 0 {name=l200 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1040 4020 0 0 {name=RE26
 W=0.35
-L=178.2
+L=59.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -626,7 +626,7 @@ C {devices/lab_pin.sym} 1040 4050 0 1 {name=l202 lab=e_26}
 C {devices/lab_pin.sym} 1020 4020 0 0 {name=l203 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1040 4180 0 0 {name=RE27
 W=0.35
-L=178.2
+L=59.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -635,7 +635,7 @@ C {devices/lab_pin.sym} 1040 4210 0 1 {name=l205 lab=e_27}
 C {devices/lab_pin.sym} 1020 4180 0 0 {name=l206 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1040 4340 0 0 {name=RE28
 W=0.35
-L=178.2
+L=59.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -644,7 +644,7 @@ C {devices/lab_pin.sym} 1040 4370 0 1 {name=l208 lab=e_28}
 C {devices/lab_pin.sym} 1020 4340 0 0 {name=l209 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1040 4500 0 0 {name=RE29
 W=0.35
-L=178.2
+L=59.4
 model=res_high_po
 spiceprefix=X
 mult=1}
