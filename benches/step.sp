@@ -4,7 +4,7 @@ step -- whole macro through a step from full to 30 % light
 * ------------------------------------------------------------------
 
 .param skew     = 0
-.param sigma_cm = 4.4m
+.param sigma_cm = 4.9m
 .param tstep    = 25u
 .param dim      = 0.3
 .param tfree    = 0.2u
@@ -38,8 +38,9 @@ option klu
 * ---------------------------------------------------------------- mismatch skew
 * CM's whole input-referred offset and the VR and VS divider ratios move by
 * skew sigma, each in the direction that raises the tracked cell voltage for
-* positive skew. The offset sigma is CM's whole input-referred sigma from a
-* 30-sample run at tt (4.4 mV), applied at the input pair.
+* positive skew. The offset sigma is CM's whole input-referred sigma from the
+* offset bench's fixed-seed run at tt (4.9 mV over 29 samples, the 30th beyond
+* the sweep), applied at the input pair.
 op
 let nsig = v(skewnode)
 let shift = nsig*v(sigmanode)/2

@@ -22,18 +22,21 @@ proc rect {layer x0 y0 x1 y1} {
 }
 
 # Contacts need metal beyond their own area on two opposite sides, so
-# every via gets a patch of both metals that overhangs it left and right.
-proc cut {layer x0 y0 x1 y1} {
+# every via gets a patch of both metals that overhangs it left and right,
+# or above and below where a neighbour is too close sideways.
+proc cut {layer x0 y0 x1 y1 {along x}} {
     lassign [dict get {v1 {m1 m2 8} v2 {m2 m3 10} v3 {m3 m4 14}} $layer] below above over
-    rect $below [expr {$x0 - $over}] $y0 [expr {$x1 + $over}] $y1
-    rect $above [expr {$x0 - $over}] $y0 [expr {$x1 + $over}] $y1
+    set ox [expr {$along eq "x" ? $over : 0}]
+    set oy [expr {$along eq "y" ? $over : 0}]
+    rect $below [expr {$x0 - $ox}] [expr {$y0 - $oy}] [expr {$x1 + $ox}] [expr {$y1 + $oy}]
+    rect $above [expr {$x0 - $ox}] [expr {$y0 - $oy}] [expr {$x1 + $ox}] [expr {$y1 + $oy}]
     rect $layer $x0 $y0 $x1 $y1
 }
 
 # square cut centred on a point
-proc via {layer x y} {
+proc via {layer x y {along x}} {
     set half [dict get {v1 26 v2 28 v3 32} $layer]
-    cut $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    cut $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] $along
 }
 
 # ---------------------------------------------------------------- devices
@@ -264,9 +267,13 @@ proc device {name model w l nf nets x y} {
         set vx [expr {$px1 - 17}]
         set vy [expr {($py0 + $py1) / 2}]
         if {$small} {
-            set vx [expr {($px0 + $px1) / 2 + 20}]
+            # The source riser passes left of the gate, so the gate via sits
+            # above the drain column, 0.5 um over the contact.
+            set right [lindex $columns end]
+            set vx [expr {([lindex $right 0] + [lindex $right 2]) / 2 + $dx}]
             set vy [expr {$py1 + [u 0.5]}]
-            rect m1 [expr {$vx - 23}] $py0 [expr {$vx + 23}] $vy
+            rect m1 [expr {$px0 - 12}] [expr {$py0 - 6}] [expr {$vx + 23}] [expr {$py1 + 6}]
+            rect m1 [expr {$vx - 23}] [expr {$py0 - 6}] [expr {$vx + 23}] $vy
         }
         set gatevia $vy
         via v1 $vx $vy
@@ -283,7 +290,7 @@ proc device {name model w l nf nets x y} {
     }
     set vy [expr {($ry0 + $ry1) / 2}]
     set vx [expr {$rx1 - 28}]
-    via v1 $vx $vy
+    via v1 $vx $vy [expr {$small ? "y" : "x"}]
     set lx [dict get $terminals $body]
     rect m2 [expr {$vx - 26}] [expr {$vy - 26}] $lx [expr {$vy + 26}]
     lappend ::lanes [list $body $lx $vy]
@@ -299,11 +306,11 @@ proc device {name model w l nf nets x y} {
         set dxc [expr {([lindex $right 0] + [lindex $right 2]) / 2 + $dx}]
         set ys [expr {$gatevia + [u 0.8]}]
         set yd [expr {$ry0 - [u 0.6]}]
-        via v1 $sx $ymid
+        via v1 $sx $ymid y
         rect m2 [expr {$sx - 20}] $ymid [expr {$sx + 20}] [expr {$ys + 20}]
         rect m2 [expr {$sx - 20}] [expr {$ys - 20}] [dict get $terminals $source] [expr {$ys + 20}]
         lappend ::lanes [list $source [dict get $terminals $source] $ys]
-        via v1 $dxc $ymid
+        via v1 $dxc $ymid y
         rect m2 [expr {$dxc - 20}] [expr {$yd - 20}] [expr {$dxc + 20}] $ymid
         rect m2 [expr {$dxc - 20}] [expr {$yd - 20}] [dict get $terminals $drain] [expr {$yd + 20}]
         lappend ::lanes [list $drain [dict get $terminals $drain] $yd]
@@ -427,7 +434,8 @@ foreach net $nets {
     rect m4 $a [expr {$ty - $half}] $b [expr {$ty + $half}]
     box values $a [expr {$ty - $half}] [expr {$a + [u 0.6]}] [expr {$ty + $half}]
     label $net c metal4
-    if {$net in $ports} { port make }
+    # port numbers follow the schematic's order, which the netlist keeps
+    if {$net in $ports} { port make [expr {[lsearch -exact $ports $net] + 1}] }
 }
 
 # ---------------------------------------------------------------- decoupling over the arrays
@@ -534,4 +542,106 @@ select top cell
 save pwr_slice
 writeall force
 gds write pwr_slice.gds
+
+# ---------------------------------------------------------------- finger-merged netlist
+
+# Magic's own netlist of the slice keeps every finger, which simulates
+# several times slower than the schematic. Parallel fingers are merged
+# here into one device with m, and their junction areas and perimeters
+# are summed and divided by m, because ngspice multiplies them again.
+# Magic's merge option is not used: it lumps a node's whole junction on
+# the merged device and then multiplies it by m as well. The kit's mult
+# only scales mismatch, so it is given beside m.
+proc number {text} {
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?$} $text -> value suffix]} { return $text }
+    set scale [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9} [string tolower $suffix]]
+    return [expr {$value * $scale}]
+}
+
+proc merge_fingers {source target} {
+    set file [open $source]
+    set lines [split [read $file] "\n"]
+    close $file
+
+    set groups [dict create]
+    set order {}
+    set rest {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match X* [lindex $words 0]]} { lappend rest $line; continue }
+        set parameters [dict create]
+        set nets {}
+        set model ""
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^(\w+)=(.*)$} $word -> key value]} {
+                dict set parameters [string tolower $key] [number $value]
+            } elseif {[string match sky130_* $word]} {
+                set model $word
+            } elseif {$model eq ""} {
+                lappend nets $word
+            }
+        }
+        set count [expr {[dict exists $parameters m] ? [dict get $parameters m] : 1}]
+        dict unset parameters m
+        if {[llength $nets] == 4} {
+            # source and drain are interchangeable
+            lassign $nets drain gate source body
+            if {[string compare $drain $source] > 0} {
+                set nets [list $source $gate $drain $body]
+                foreach {a b} {ad as pd ps} {
+                    set value [dict get $parameters $a]
+                    dict set parameters $a [dict get $parameters $b]
+                    dict set parameters $b $value
+                }
+            }
+        }
+        set sizes [lmap key {w l} { expr {[dict exists $parameters $key] ? [dict get $parameters $key] : ""} }]
+        set key [list $model $nets $sizes]
+        if {![dict exists $groups $key]} {
+            lappend order $key
+            dict set groups $key [dict create count 0 ad 0 as 0 pd 0 ps 0]
+        }
+        set group [dict get $groups $key]
+        dict set group count [expr {[dict get $group count] + $count}]
+        foreach junction {ad as pd ps} {
+            if {[dict exists $parameters $junction]} {
+                dict set group $junction [expr {[dict get $group $junction] + $count * [dict get $parameters $junction]}]
+            }
+        }
+        dict set group parameters $parameters
+        dict set groups $key $group
+    }
+
+    set out [open $target w]
+    set index 0
+    foreach line $rest {
+        if {[string match .ends* $line]} {
+            foreach key $order {
+                lassign $key model nets
+                set group [dict get $groups $key]
+                set count [dict get $group count]
+                set words [concat X$index $nets $model]
+                dict for {name value} [dict get $group parameters] {
+                    if {$name in {ad as pd ps}} { set value [expr {[dict get $group $name] / $count}] }
+                    lappend words $name=[format %.6g $value]
+                }
+                if {$count != 1} { lappend words mult=[format %g $count] m=[format %g $count] }
+                puts $out [join $words]
+                incr index
+            }
+        }
+        puts $out $line
+    }
+    close $out
+}
+
+extract do local
+extract no resistance
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice -o pwr_slice_fingers.spice
+merge_fingers pwr_slice_fingers.spice pwr_slice_merged.spice
 quit -noprompt
