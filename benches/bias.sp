@@ -64,6 +64,7 @@ XCN2 cpb cgate cdeg VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 mult=16 m=16
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 XCRD  VSS  cdeg VSS sky130_fd_pr__res_high_po W=0.35 L=51.0 mult=1
 CC1   cnb  0 2f
+XCNB  cnb  0 sky130_fd_pr__cap_mim_m3_1 W=38 L=38 MF=1 m=1
 CC2   cpb  0 2f
 CC3   cdeg 0 2f
 LCUT  cnb  cgate 1G

@@ -8,8 +8,10 @@ Roltrip design review
 The plan of the macro was reviewed before design work by reviewers who had
 only the requirements and the plan. Each finding below was worked as a
 concrete case, and the plan was fixed before the blocks were drawn. A second
-reading of the plan added the cases R2-1 and R2-2. Severity is serious where
-a locked row or a device limit would fail, and moderate otherwise.
+reading of the plan added the cases R2-1 and R2-2. The first whole circuit
+was then read as netlists and waveforms and run at the range crossings,
+which gave R3-1 to R3-12. Severity is serious where a locked row or a device
+limit would fail, and moderate otherwise.
 
 2 Findings
 ==========
@@ -127,3 +129,92 @@ run exists but does not pass yet, and the item stands in the open-item list.
        (cold start) or 5 cycles (wake); otherwise the measurement fails.
      - scripts/measure.py, settle mode, with its tests in
        tests/test_measure.py; rows cold_start and wake.
+   * - R3-1
+     - Step bench, skew of 3. Only CM's input pair moved, by 2.97 mV, while
+       the comparator's sample run gave 4.4 mV at one sigma, dominated by
+       the load mirror.
+     - serious
+     - Load mirror 16/1.3 in two fingers (was 8/0.5). The skew is CM's whole
+       input-referred sigma from the sample run, applied at its input pair,
+       plus the divider ratios. Open: 2.50 mV sigma, 7.95 mV at 3 sigma
+       against 6 mV.
+     - offset bench, own row cmp_offset (30 fixed-seed samples, tt);
+       step bench's skew, rows cell_power_full and cell_power_dim.
+   * - R3-2
+     - Step at tt, 0.95 V, skew -3. At 30 % light the rate pins at
+       1.65 MHz and storage gets 41.9 % of the maximum.
+     - serious
+     - Open. A tripler gives at most 3 Vcell (1.06 V) to VLOC there, so the
+       stage cannot pull the cell to a target lowered by the skew, and CM
+       never asks for a lower rate. A rate near 1 MHz gave 55.6 %.
+     - step prints eff_dim_pct; own row eff_dim, every corner and skew.
+   * - R3-3
+     - Drain bench, pd 0, light 0.17 to 0.25. Between the light threshold
+       and enable the macro drew up to 17.6 uA.
+     - serious
+     - CE on a trickle line, the VE divider three times longer. Open: the
+       light detect, the disabled comparators' leakage and the bias
+       still exceed 5 uA at fast_hot, light 0.2.
+     - own row drain_dim at light 0.1, 0.15, 0.2 and 0.25, every corner.
+   * - R3-4
+     - The drawn slice. Single fingers of 300 to 900 um gave gate time
+       constants of 5 to 39 ns behind 48 ohm per square of poly.
+     - serious
+     - Every switch in fingers of 10 um or less, strapped from both ends:
+       under 30 ps per gate, estimated by hand.
+     - doc/measurements.rst; LVS of the drawn slice (open); row dead_time.
+   * - R3-5
+     - Block 4. The delays were resistors charging MOS capacitors, and
+       ID1 to ID4 ended on wire loads.
+     - serious
+     - Current-starved cells on ID1 to ID4, with a regular-threshold trip
+       whose swing falls where the current falls. S1 spreads 1.23 times.
+     - controller bench, every state's duration at every corner.
+   * - R3-6
+     - cmp_bias. The reference had no defined operating point and the
+       ready flag tripped before the current settled.
+     - serious
+     - Weak-inversion core at a size ratio of 4 with a 4 x longer
+       degeneration, a start kick that releases, 2.9 pF on nbias, and a
+       ramp that restarts until the level holds.
+     - locked rows bias_stability and bias_startup; bias bench.
+   * - R3-7
+     - typ at slow_cold, 0.95 V. VLOC reached 1.839 V, because the limit
+       trips at VSTOR plus a PMOS threshold.
+     - moderate
+     - Open. A limit on a pilot tap through a sixth comparator was tried
+       and not kept (doc/failures.rst, 3.8).
+     - own row vloc_limit_typ, every corner.
+   * - R3-8
+     - typ at tt. The replica drew 41.9 uW against 20 uW.
+     - moderate
+     - Open. The high-side gates alone take about 10 pC a cycle from VLOC
+       (replica bench, 20.8 uA at 2 MHz), which costs about 23 uW
+       delivered.
+     - typ prints p_rep_uw; row control_power.
+   * - R3-9
+     - typ at fast_hot. The 95 % checks timed out, 0.806 MHz and 122.6 mV
+       of ripple.
+     - moderate
+     - The offset reduced with the larger mirror. The thresholds are not
+       centred yet.
+     - typ prints the rate and ripple at every corner.
+   * - R3-10
+     - typ at tt. The window started while the circuit left a burst
+       regime.
+     - moderate
+     - The measurement fails unless the two halves of its window agree
+       within 0.5 point, and prints the drift.
+     - tests/test_measure.py (test_typ_drifting_window_fails,
+       test_typ_small_drift_passes).
+   * - R3-11
+     - `make test` on a fresh clone. The path tests need the netlists.
+     - moderate
+     - The test target depends on the netlists.
+     - CI runs `make test` after `make clean`.
+   * - R3-12
+     - The controller and replica sheets came from Python writers.
+     - moderate
+     - The sheets are the source; the writers are removed.
+     - the sheets themselves.
+

@@ -145,6 +145,36 @@ it and carries the gates of two input pairs of about 2 pF, which the tail
 node kicks when a comparator turns on. Fix: 30 pF of MIM on VR. The pilot
 divider is never switched off, so VR is settled before every wake.
 
+2.9 Reworked comparator and bias, not kept
+------------------------------------------
+
+A second comparator and bias were built against the comparator's offset and
+the reference's operating point: a load mirror of 16/1.3 in two fingers,
+outputs of 6 units for CA and CB, and a weak-inversion core at a size ratio
+of 4 with a 4 times longer degeneration and 2.9 pF on nbias. On their own
+benches they held: the return ratio peaked at 0.41, 0.45 and 0.39 (bias
+bench, tt, slow_cold, fast_hot), the offset fell to 2.50 mV one sigma (offset
+bench, 30 samples at tt) and the check delay stayed under 60 ns. In the whole
+macro they failed. At slow_cold the step bench held the cell at 482 to 552 mV
+at full light (cell power 46 to 76 %, against 98 % before), the CE bias line
+at tt settled only after 79 us in the cold start (row bias_startup, 20 us),
+and the typ bench's window drifted by 0.6 to 2.3 points between its halves
+at every corner. Cause: not isolated. The slice and controller without the
+rework gave 98.2 % at slow_cold, 0.85 V, skew -3 (step bench), so the
+rework is the change that broke it, and the slower CA and CB checks at
+slow_cold are the likely path. Fix: the first comparator, bias and sense
+sheets are kept, and the rework stays open.
+
+2.10 Tracking comparator of its own, not kept
+---------------------------------------------
+
+A cell of its own for CM (input pair 160/3, mirror 32/2.6) with a headroom
+flag that lengthens the least state at dim light gave 1.48 mV one sigma of
+offset and 66.7 % efficiency after the step at tt, 0.95 V, skew -3 (step
+bench), against 42.0 %. It was built on top of the reworked bias of 2.9 and
+was run at tt only, and at fast_hot on a 30 % light bench it reached only
+55.1 %. Not kept for that reason, and R3-1 and R3-2 stay open.
+
 3 Controller and start-up
 =========================
 
@@ -241,6 +271,18 @@ near 1.9 V during the first rise of VLOC. On a share of CL's low bias line
 the comparator first took 5 us to decide. Not kept: the VSTOR-referred
 detector stays, and the item stands in the open-item list.
 
+3.9 Share cell drew current in reset
+------------------------------------
+
+The first current-starved controller raised the storage drain in power-down
+at fast_hot from 4.05 to 4.92 uA, 0.08 uA under the 5 uA row. Cause: in reset
+the share state's gate g24 is low, so the share cell's trip load is on while
+its ramp stays high (its ID2 sink is off with the bias), and the load and the
+trip NMOS conduct 1.06 uA (operating point of the controller in reset,
+fast_hot). Fix: a PMOS in series with the trip load, off in reset (W = 4,
+L = 0.35, so that it adds little to the load). The controller then draws
+0.45 uA in reset at fast_hot.
+
 4 Scripts and benches
 =====================
 
@@ -266,3 +308,59 @@ the gate alone.
 
 A bench computed its window from a .param inside .control and read an empty
 value. Cause: .param values are not expanded in .control. Fix: .csparam.
+
+5 Drawn slice
+=============
+
+5.1 Capacitor lengths
+---------------------
+
+The plan's 30 to 40 um capacitor lengths give "could not find a valid
+modelname", because the pfet_01v8 model stops at L = 20.2 um. Fix: L = 20, with
+an accumulation time constant of 1.79 ns at tt (capunit bench).
+
+5.2 Fingers as one device
+-------------------------
+
+A flying capacitor written as one pfet_01v8 with nf = 36 simulated at 6.07
+instead of 7.03 fF/um2, with a 65 ns accumulation time constant instead of
+1.8 ns, and the slice's output impedance rose from 301 to 422 ohm (capunit
+and slice benches, tt). Fix: the schematic keeps W = 500, mult = 36.
+
+5.3 Long p-diffusion fingers
+----------------------------
+
+500 um fingers of p-diffusion broke rule LU.3 (p-diffusion within 15 um of an
+n-tap) 282 times. Fix: fingers of 25 um in stacked rings.
+
+5.4 Shorts in the first drawn slice
+-----------------------------------
+
+The first extraction shorted VCELL to VSS through the MIM capacitors, because
+the script took the largest metal4 shape as the top plate, which is the
+generator's bottom-plate strip. Fix: the top-plate contact is taken. Later,
+in every small nfet at L = 0.15 the metal2 patch of the gate via touched the
+source riser, so the substrate's net carried VSS, RUN and eleven driver
+nodes. Fix: the gate via sits over the drain column, joined to the gate
+contact in metal1.
+
+5.5 Extraction per finger
+-------------------------
+
+Magic's extraction kept every finger as a transistor (1,496 devices per slice,
+4,232 with the stacked capacitor rings), and the whole macro simulated slower
+than 33 s per us against 8.1 s per us on the schematic. Magic's own merge put
+a node's whole junction area on one device and wrote it again as a multiple.
+Fix: the layout script merges parallel fingers itself, sums their junction
+areas and perimeters and divides them by m, so the slice extracts as 103
+devices and the whole macro runs at 9.8 s per us (typ bench, tt).
+
+5.6 Bottom-plate capacitance of the drawn slice
+-----------------------------------------------
+
+With the extracted slice the typ bench at tt gave 62.3 and 61.7 % in the two
+halves of its window and 72.6 uW of control power, and the slice bench gave
+321 ohm and 69.7 % against 301 ohm and 74.1 % on the schematic. Cause, in
+part: Magic gives each bottom plate 53.6 to 53.8 pF of linear n-well
+capacitance to VSS, where the schematic's well diode gives about 36 pF at zero
+bias. Open: the slice stays outside the whole-macro benches.

@@ -61,6 +61,28 @@ Charge is the voltage of C1A at the end of its P1 phase over the cell
 voltage. The share phase removes about half of the bottom-plate loss at every
 corner, as the charge reuse intends.
 
+Every switch is drawn in fingers of 10 um or less, with its gate strapped in
+metal1 from both ends. The gate delay was estimated by hand from 48 ohm per
+square of poly, the worst point of a gate contacted at both ends (RC/8), and
+the gate capacitance of one finger from an .ac run at tt (14.5 fF for a
+10/0.15 nfet_01v8_lvt finger, 28.1 fF for a 10/0.35 pfet_01v8_lvt finger).
+The following table gives the estimate, with the single finger of the first
+circuit for comparison.
+
+==================  ============  ===============  =========  =====================
+Switch              Fingers       Poly per finger  Per gate   Single finger before
+==================  ============  ===============  =========  =====================
+S1, S3, S5          40 x 10/0.15  3.2 kohm         5.8 ps     9.2 ns
+S2, S4              30 x 10/0.15  3.2 kohm         5.8 ps     5.2 ns
+SH1, SH2            10 and 20     3.2 kohm         5.8 ps     0.6 and 2.3 ns
+S6                  90 x 10/0.35  1.37 kohm        4.8 ps     39 ns
+S7                  60 x 10/0.35  1.37 kohm        4.8 ps     17 ns
+==================  ============  ===============  =========  =====================
+
+The metal1 straps add about 2 to 20 ps, so every gate settles within about
+30 ps, against a dead time of 3 ns and a share phase of 30 to 43 ns. The
+slice bench at tt moved from 300.5 to 301.5 ohm with the fingers (schematic).
+
 3 Comparator
 ============
 

@@ -98,6 +98,10 @@ C {devices/capa.sym} 0 820 0 0 {name=C1 value=2f footprint=1206 device="wire loa
 C {devices/lab_pin.sym} 0 790 0 1 {name=l20 lab=nbias}
 C {devices/lab_pin.sym} 0 850 0 1 {name=l21 lab=VSS}
 T {wire} 30 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6000 820 0 0 {name=CNB model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 6000 790 0 1 {name=l20n lab=nbias}
+C {devices/lab_pin.sym} 6000 850 0 1 {name=l21n lab=VSS}
+T {2.9 pF, holds nbias against the delay cells' ID switching} 5940 865 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 980 0 0 {name=C2 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 0 950 0 1 {name=l22 lab=pbias}
 C {devices/lab_pin.sym} 0 1010 0 1 {name=l23 lab=VSS}

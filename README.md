@@ -45,47 +45,58 @@ raising or throttling its switching rate.
 
 The following table gives the figures of the specification's rows, from the
 sign-off run `signoff run signoff/roltrip.toml` on the schematic (every block
-as transistors, junction areas and estimated wire loads, no layout yet). Each
-figure is the worst over the three corners (tt, slow_cold, fast_hot) and the
-conditions of its row, unless the row names one corner.
+as transistors, junction areas and estimated wire loads; the drawn slice is
+not simulated yet). Each figure is the worst over the three corners (tt,
+slow_cold, fast_hot) and the conditions of its row, unless the row names one
+corner.
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| efficiency_typ | at least 60 % | 65.9 % | tt | typ bench, schematic |
-| efficiency | at least 50 % | 65.2 % | slow_cold | typ bench, schematic |
-| efficiency_extracted (stretch) | at least 66 % | 65.9 % on the schematic, not extracted | tt | typ bench, schematic |
-| cell_power_full | at least 90 % | 95.6 % | fast_hot, skew +3, 0.85 V | step bench, schematic |
-| cell_power_dim | at least 90 % | 99.0 % | fast_hot, skew +3, 0.85 V | step bench, schematic |
-| cold_start | at most 100 us | 23.0 us | slow_cold | coldstart bench, schematic |
-| cold_start_dim (stretch) | at most 100 us | 30.4 us | slow_cold | coldstart bench, schematic |
-| bias_startup | at most 20 us | 0.82 us | slow_cold | coldstart bench, schematic |
-| wake | at most 50 us | 10.0 us | slow_cold, 30 % light | wake bench, schematic |
-| drain_dark | at most 5 uA | 3.20 uA | fast_hot | drain bench, schematic |
-| drain_pd | at most 5 uA | 4.05 uA | fast_hot | drain bench, schematic |
-| control_power | at most 70 uW | 67.7 uW | tt | typ bench, schematic |
+| efficiency_typ | at least 60 % | 65.3 % | tt | typ bench, schematic |
+| efficiency | at least 50 % | 64.3 % | slow_cold | typ bench, schematic |
+| efficiency_extracted (stretch) | at least 66 % | 65.3 % on the schematic, not extracted | tt | typ bench, schematic |
+| cell_power_full | at least 90 % | 93.0 % | slow_cold, skew +3, 0.85 V | step bench, schematic |
+| cell_power_dim | at least 90 % | 99.0 % | fast_hot, skew +3, 0.95 V | step bench, schematic |
+| cold_start | at most 100 us | @CS@ | | coldstart bench, schematic |
+| cold_start_dim (stretch) | at most 100 us | @CSD@ | | coldstart bench, schematic |
+| bias_startup | at most 20 us | @BS@ | | coldstart bench, schematic |
+| bias_stability | at most 0.8 | @BST@ | | bias bench, schematic |
+| wake | at most 50 us | @WK@ | | wake bench, schematic |
+| drain_dark | at most 5 uA | @DD@ | fast_hot | drain bench, schematic |
+| drain_pd | at most 5 uA | @DP@ | fast_hot | drain bench, schematic |
+| control_power | at most 70 uW | 66.8 uW | tt | typ bench, schematic |
 | model_agreement | at most 3 points | not measured, the model is not written yet | | |
+
+The step rows run at a skew of three times CM's whole input-referred sigma
+(4.9 mV, from the offset bench's fixed-seed run at tt) applied at its input
+pair, together with three sigma of the sense and pilot divider ratios.
 
 The project holds its own rows beside these. The following table gives them
 from the same run.
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| charge_reuse, bottom-plate loss shared over not shared | at most 0.6 | 0.558 | fast_hot | slice bench, schematic |
-| drain_dim, light 0.1 and 0.15 | at most 5 uA | 3.90 uA | slow_cold, 0.15 | drain bench, schematic |
-| vloc_limit_cold | at most 1.8 V | 1.707 V | slow_cold | coldstart bench, schematic |
-| vloc_limit_wake | at most 1.8 V | 1.778 V | tt | wake bench, schematic |
-| check_delay, 95 % check through its dividers | at most 60 ns | 54.4 ns | slow_cold | cmp bench, schematic |
-| dead_time | at least 2 ns | 3.16 ns | fast_hot | controller bench, schematic |
-| backup_well, forward bias | at most 0.3 V | 0.195 V | slow_cold | startup bench, schematic |
+| charge_reuse, bottom-plate loss shared over not shared | at most 0.6 | @CR@ | | slice bench, schematic |
+| drain_dim, light 0.1 to 0.25 | at most 5 uA | @DM@ | | drain bench, schematic |
+| eff_dim, efficiency after the step to 30 % light | at least 55 % | 34.4 %, unmet | fast_hot, skew -3, 0.95 V | step bench, schematic |
+| cmp_offset, CM at 3 sigma | at most 6 mV | no value, unmet (4.9 mV one sigma over 29 samples) | tt | offset bench, schematic |
+| vloc_limit_cold | at most 1.8 V | @VC@ | | coldstart bench, schematic |
+| vloc_limit_wake | at most 1.8 V | @VW@ | | wake bench, schematic |
+| vloc_limit_typ | at most 1.8 V | 1.838 V, unmet | slow_cold | typ bench, schematic |
+| check_delay, 95 % check through its dividers | at most 60 ns | @CD@ | | cmp bench, schematic |
+| dead_time | at least 2 ns | @DT@ | | controller bench, schematic |
+| backup_well, forward bias | at most 0.3 V | @BW@ | | startup bench, schematic |
 
-At tt and full light the typ bench shows a mean cell voltage of 410 mV (the
-maximum-power point is at 403 mV), 42 mV of ripple, a switching rate of
-2.09 MHz and VLOC at 1.11 V. The control power splits into 41.9 uW for the
-replica (its whole input, including the high-side gates it drives), 14.1 uW
-for the five comparators, 6.6 uW for the controller, 2.4 uW for the bias,
-2.4 uW for the sense dividers and 0.4 uW for the start-up block. The bias
-start is read on the bias line of CE, the comparator that is enabled together
-with the bias. Further block figures are in doc/measurements.rst.
+At tt and full light the typ bench shows a mean cell voltage of 416 mV (the
+maximum-power point is at 403 mV), 50 mV of ripple, a switching rate of
+1.95 MHz and VLOC at 1.11 V. At fast_hot the 95 % checks still time out
+often (1.43 MHz, 118 mV of ripple). The control power at tt splits into
+39.9 uW for the replica (its whole input, including the high-side gates it
+drives), 14.0 uW for the five comparators, 7.6 uW for the controller,
+2.4 uW for the bias, 2.5 uW for the sense dividers and 0.4 uW for the
+start-up block. The bias start is read on the bias
+line of CE, the comparator that is enabled together with the bias. Further
+block figures are in doc/measurements.rst.
 
 ## Set-up
 
@@ -96,14 +107,15 @@ the second runs the tests.
     .ci/run
     make test
 
-The project needs ngspice, xschem, the sky130A PDK under `$PDK_ROOT`, Python 3
-with the packages in requirements.txt, and `signoff`, the sign-off command
-installed on this machine. `signoff run signoff/roltrip.toml` runs every bench
-at the tt, slow_cold and fast_hot corners and judges every row; its last line
-is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed stands in signoff/pending, which CI prints. The macro
-is at SIGNOFF OPEN: the real-number model and the slice layout are not built
-yet.
+The project needs ngspice, xschem, Magic, Netgen, KLayout, the sky130A PDK
+under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, and
+`signoff`, the sign-off command installed on this machine. `signoff run
+signoff/roltrip.toml` runs every bench at the tt, slow_cold and fast_hot
+corners and judges every row; its last line is the verdict, and only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+signoff/pending, which CI prints. The macro is at SIGNOFF OPEN: the
+real-number model and the datasheet are not built, the drawn slice is not yet
+simulated in the whole-macro benches, and the rows listed there are unmet.
 
 ## Make targets
 
@@ -112,6 +124,9 @@ yet.
 | `make cell` | fits the cell model and writes spice/cell.spice and spice/cell.json |
 | `make netlist` | netlists every xschem sheet into build/netlist |
 | `make typ`, `step`, `coldstart`, `wake`, `drain`, `slice` | one bench at CORNER (default tt) |
+| `make layout` | draws the slice in Magic from the kit's generators into build/layout, with its finger-merged extraction |
+| `make extract` | extracts the drawn slice and matches it to its schematic (layout/pwr_slice.toml) |
+| `make layout-png` | writes doc/pwr_slice_layout.png from the drawn slice |
 | `make test` | pytest: cell fit, measurement scripts, DC path count |
 | `make signoff` | the whole sign-off run |
 
@@ -122,10 +137,11 @@ yet.
 | xschem/ | leaf schematics and symbols |
 | spice/ | top level, cell model (generated by scripts/cell_fit.py), n-well junction model |
 | benches/ | ngspice testbenches |
-| scripts/ | cell fit, measurement, DC path count |
+| scripts/ | cell fit, measurement, DC path count, layout picture |
+| layout/ | slice layout script and its own configuration, held outside signoff/ until it is clean |
 | signoff/ | configuration, locked limits, open items |
-| tests/ | pytest cases; inputs written here are in tests/cases/ |
-| doc/ | measurements, design review, failures |
+| tests/ | pytest cases; inputs written here are in tests/cases/, planted faults in tests/faults/ |
+| doc/ | measurements, design review, failures, the slice layout's picture |
 
 ## Simulation time
 
@@ -156,7 +172,7 @@ ended in SIGNOFF OPEN.
 
 ## History
 
-The first landing builds every block as transistors on sky130A. The design
+The first landing built every block as transistors on sky130A. The design
 follows the plan as fixed by its review (doc/design_review.rst), with these
 departures, each recorded with its cause in doc/failures.rst:
 
@@ -165,11 +181,16 @@ departures, each recorded with its cause in doc/failures.rst:
 - Every driver and logic PMOS on VSTOR or VLOC is pfet_01v8_lvt at L = 0.5.
   pfet_01v8 at L = 0.15 barely conducts at 0.85 V at slow_cold, and lvt at
   L = 0.35 leaked 17.5 uA from storage at fast_hot.
-- The controller's delay cells are res_high_po resistors charging MOS
-  capacitors, because current-starved cells biased from cmp_bias spread
-  twice as much as the state-duration window allows.
 - VR carries 30 pF, so the comparators' input pairs cannot kick the pilot
   reference when they are enabled.
 
-What is not built yet (the model, the slice layout and its extraction, the
-planted faults and the datasheet) stands in signoff/pending, which CI prints.
+The second landing answers the review of the first circuit (R3-1 to R3-12).
+The controller's delay cells are current-starved from ID1 to ID4, every
+power switch is drawn in fingers of 10 um or less, the typ measurement
+refuses a window whose halves disagree, and the step rows run at the
+comparator's measured offset. The slice is drawn in Magic from the kit's
+generators and passes DRC, but it is not yet simulated in the whole-macro
+benches. A reworked comparator and bias and a tracking comparator of its own
+were built and not kept, because they broke tracking at slow_cold or were
+shown at one corner only. What is open stands in signoff/pending, which CI
+prints.
