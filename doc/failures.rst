@@ -161,8 +161,9 @@ at tt settled only after 79 us in the cold start (row bias_startup, 20 us),
 and the typ bench's window drifted by 0.6 to 2.3 points between its halves
 at every corner. Cause: not isolated. The slice and controller without the
 rework gave 98.2 % at slow_cold, 0.85 V, skew -3 (step bench), so the
-rework is the change that broke it, and the slower CA and CB checks at
-slow_cold are the likely path. Fix: the first comparator, bias and sense
+rework is the change that broke tracking, and the slower CA and CB checks at
+slow_cold are the likely path. CE's line was also moved by the delay cells
+(3.10). Fix: the first comparator, bias and sense
 sheets are kept, and the rework stays open.
 
 2.10 Tracking comparator of its own, not kept
@@ -282,6 +283,17 @@ trip NMOS conduct 1.06 uA (operating point of the controller in reset,
 fast_hot). Fix: a PMOS in series with the trip load, off in reset (W = 4,
 L = 0.35, so that it adds little to the load). The controller then draws
 0.45 uA in reset at fast_hot.
+
+3.10 CE's bias line moved by the delay cells
+--------------------------------------------
+
+With the current-starved delay cells, CE's bias line never settled within
+10 % in the cold start at any corner, so the row bias_startup had no value
+(coldstart bench, schematic). Cause: the four ID sinks share nbias with
+CE's trickle line, and the delay cells connect and release them every state,
+so nbias moves with the controller. Fix: 2.9 pF of MIM on nbias. The bias
+then settles in 3.07 us at slow_cold and 1.13 us at fast_hot, against a limit
+of 20 us.
 
 4 Scripts and benches
 =====================

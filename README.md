@@ -44,59 +44,61 @@ raising or throttling its switching rate.
 ## Results
 
 The following table gives the figures of the specification's rows, from the
-sign-off run `signoff run signoff/roltrip.toml` on the schematic (every block
-as transistors, junction areas and estimated wire loads; the drawn slice is
-not simulated yet). Each figure is the worst over the three corners (tt,
+sign-off run `signoff run signoff/roltrip.toml` inside `.ci/run` on a clean
+clone, on the schematic (every block as transistors, junction areas and
+estimated wire loads; the drawn slice is not simulated yet). Each figure is the worst over the three corners (tt,
 slow_cold, fast_hot) and the conditions of its row, unless the row names one
 corner.
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| efficiency_typ | at least 60 % | 65.3 % | tt | typ bench, schematic |
-| efficiency | at least 50 % | 64.3 % | slow_cold | typ bench, schematic |
-| efficiency_extracted (stretch) | at least 66 % | 65.3 % on the schematic, not extracted | tt | typ bench, schematic |
-| cell_power_full | at least 90 % | 93.0 % | slow_cold, skew +3, 0.85 V | step bench, schematic |
+| efficiency_typ | at least 60 % | 65.4 % | tt | typ bench, schematic |
+| efficiency | at least 50 % | 64.5 % | slow_cold | typ bench, schematic |
+| efficiency_extracted (stretch) | at least 66 % | 65.4 % on the schematic, not extracted | tt | typ bench, schematic |
+| cell_power_full | at least 90 % | 92.9 % | slow_cold, skew +3, 0.85 V | step bench, schematic |
 | cell_power_dim | at least 90 % | 99.0 % | fast_hot, skew +3, 0.95 V | step bench, schematic |
-| cold_start | at most 100 us | @CS@ | | coldstart bench, schematic |
-| cold_start_dim (stretch) | at most 100 us | @CSD@ | | coldstart bench, schematic |
-| bias_startup | at most 20 us | @BS@ | | coldstart bench, schematic |
-| bias_stability | at most 0.8 | @BST@ | | bias bench, schematic |
-| wake | at most 50 us | @WK@ | | wake bench, schematic |
-| drain_dark | at most 5 uA | @DD@ | fast_hot | drain bench, schematic |
-| drain_pd | at most 5 uA | @DP@ | fast_hot | drain bench, schematic |
-| control_power | at most 70 uW | 66.8 uW | tt | typ bench, schematic |
+| cold_start | at most 100 us | 22.9 us | slow_cold | coldstart bench, schematic |
+| cold_start_dim (stretch) | at most 100 us | 30.3 us | slow_cold | coldstart bench, schematic |
+| bias_startup | at most 20 us | 3.07 us | slow_cold | coldstart bench, schematic |
+| bias_stability | at most 0.8 | 0.49 at slow_cold; no value at tt and fast_hot, unmet | tt, fast_hot | bias bench, schematic |
+| wake | at most 50 us | 11.3 us | slow_cold, 30 % light | wake bench, schematic |
+| drain_dark | at most 5 uA | 3.24 uA | fast_hot | drain bench, schematic |
+| drain_pd | at most 5 uA | 4.08 uA | fast_hot | drain bench, schematic |
+| control_power | at most 70 uW | 67.1 uW | tt | typ bench, schematic |
 | model_agreement | at most 3 points | not measured, the model is not written yet | | |
 
 The step rows run at a skew of three times CM's whole input-referred sigma
-(4.9 mV, from the offset bench's fixed-seed run at tt) applied at its input
-pair, together with three sigma of the sense and pilot divider ratios.
+applied at its input pair, together with three sigma of the sense and pilot
+divider ratios. The sigma in the step bench is 4.9 mV, from an earlier
+fixed-seed run over 29 samples; the sign-off run's 30 samples give 5.5 mV,
+so the skew is about 11 % short of it, which stands in the open items.
 
 The project holds its own rows beside these. The following table gives them
 from the same run.
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| charge_reuse, bottom-plate loss shared over not shared | at most 0.6 | @CR@ | | slice bench, schematic |
-| drain_dim, light 0.1 to 0.25 | at most 5 uA | @DM@ | | drain bench, schematic |
+| charge_reuse, bottom-plate loss shared over not shared | at most 0.6 | 0.547 | tt | slice bench, schematic |
+| drain_dim, light 0.1 to 0.25 | at most 5 uA | 17.6 uA, unmet (3.90 uA at 0.1 and 0.15) | tt, 0.25 | drain bench, schematic |
 | eff_dim, efficiency after the step to 30 % light | at least 55 % | 34.4 %, unmet | fast_hot, skew -3, 0.95 V | step bench, schematic |
-| cmp_offset, CM at 3 sigma | at most 6 mV | no value, unmet (4.9 mV one sigma over 29 samples) | tt | offset bench, schematic |
-| vloc_limit_cold | at most 1.8 V | @VC@ | | coldstart bench, schematic |
-| vloc_limit_wake | at most 1.8 V | @VW@ | | wake bench, schematic |
-| vloc_limit_typ | at most 1.8 V | 1.838 V, unmet | slow_cold | typ bench, schematic |
-| check_delay, 95 % check through its dividers | at most 60 ns | @CD@ | | cmp bench, schematic |
-| dead_time | at least 2 ns | @DT@ | | controller bench, schematic |
-| backup_well, forward bias | at most 0.3 V | @BW@ | | startup bench, schematic |
+| cmp_offset, CM at 3 sigma | at most 6 mV | 16.5 mV, unmet | tt | offset bench, schematic |
+| vloc_limit_cold | at most 1.8 V | 1.657 V | slow_cold | coldstart bench, schematic |
+| vloc_limit_wake | at most 1.8 V | 1.762 V | tt, full light | wake bench, schematic |
+| vloc_limit_typ | at most 1.8 V | 1.839 V, unmet | slow_cold | typ bench, schematic |
+| check_delay, 95 % check through its dividers | at most 60 ns | 54.4 ns | slow_cold | cmp bench, schematic |
+| dead_time | at least 2 ns | 3.03 ns | fast_hot | controller bench, schematic |
+| backup_well, forward bias | at most 0.3 V | 0.195 V | slow_cold | startup bench, schematic |
 
-At tt and full light the typ bench shows a mean cell voltage of 416 mV (the
-maximum-power point is at 403 mV), 50 mV of ripple, a switching rate of
-1.95 MHz and VLOC at 1.11 V. At fast_hot the 95 % checks still time out
-often (1.43 MHz, 118 mV of ripple). The control power at tt splits into
-39.9 uW for the replica (its whole input, including the high-side gates it
-drives), 14.0 uW for the five comparators, 7.6 uW for the controller,
-2.4 uW for the bias, 2.5 uW for the sense dividers and 0.4 uW for the
-start-up block. The bias start is read on the bias
-line of CE, the comparator that is enabled together with the bias. Further
-block figures are in doc/measurements.rst.
+At tt and full light the typ bench shows a mean cell voltage of 415 mV (the
+maximum-power point is at 403 mV), 49 mV of ripple, a switching rate of
+1.97 MHz and VLOC at 1.11 V. At fast_hot the 95 % checks still time out
+often (0.82 MHz, 124 mV of ripple). The control power at tt splits into
+40.2 uW for the replica (its whole input, including the high-side gates it
+drives), 14.0 uW for the five comparators, 7.7 uW for the controller,
+2.4 uW for the bias, 2.4 uW for the sense dividers and 0.4 uW for the
+start-up block. The bias start is read on the bias line of CE, the
+comparator that is enabled together with the bias. Further block figures are
+in doc/measurements.rst.
 
 ## Set-up
 
@@ -147,28 +149,18 @@ simulated in the whole-macro benches, and the rows listed there are unmet.
 
 Every row runs at every corner on every landing, so simulation time is a
 design budget. Each run is one ngspice thread. The whole macro costs about
-7.1 CPU seconds per simulated microsecond at tt, 6.9 at slow_cold and 5.1 at
-fast_hot while it switches at full light (typ bench, wall time of each
-one-thread run over its simulated time, operating point included). The
-following table gives each bench's CPU time over all its runs in the sign-off
-run above.
+7 to 8 CPU seconds per simulated microsecond at tt while it switches at full
+light (typ bench), and about 9.8 s per us with the drawn slice's
+finger-merged extraction in place of its schematic (typ bench at tt, in a
+configuration outside signoff/). Magic's DRC of the drawn slice takes about
+23 minutes and its extraction about 14, which is why the drawn slice's own
+configuration is not in CI yet.
 
-| Bench | Runs | Simulated per run | CPU time |
-|---|---|---|---|
-| typ | 3 | 40 us | 767 s |
-| step | 12 | 85 us | 4185 s |
-| coldstart | 6 | 110 us | 2895 s |
-| wake | 6 | 62 us | 2197 s |
-| drain | 9 | 20 us | 200 s |
-| slice | 3 | 2 x 12 us | 86 s |
-| controller | 3 | | 160 s |
-| cmp | 3 | | 29 s |
-| startup | 3 | | 7 s |
-
-The sign-off run's spec check took 1440 s of wall time on 8 cores. On a
-clean clone with an empty HOME, `.ci/run` took 1497 s of wall time (177 CPU
-minutes) on the same 8-core machine, of which the spec check took 1426 s, and
-ended in SIGNOFF OPEN.
+On a clean clone of this landing's last design commit with an empty HOME,
+`.ci/run` took 2313 s of wall time (280 CPU minutes) on an 8-core machine,
+of which the spec check took 2134 s and the planted fault 63 s, and ended in
+SIGNOFF OPEN. The step bench's twelve runs of 85 us and the cold start's six
+of 110 us take most of it.
 
 ## History
 
