@@ -115,18 +115,19 @@ open item.
 =========================
 
 The following table gives the controller's state durations and power
-(controller bench in the sign-off run, phases loaded with the slices' input
-gates).
+(controller bench in the sign-off run of `.ci/run` on a clean clone,
+schematic, phases loaded with the slices' input gates). The delays are
+current-starved cells on ID1 to ID4.
 
 =======================  ===========  ===========  ===========
 Figure                   tt           slow_cold    fast_hot
 =======================  ===========  ===========  ===========
-S1 / S3 (ns)             128.2/128.8  151.1/150.9  127.7/127.7
-S2 / S4 (ns)             30.1/29.8    34.8/34.8    30.0/30.2
-highest rate (MHz)       2.95         2.28         3.04
-power at that rate (uW)  6.49         3.96         8.01
-timeouts (us)            0.48, 2.58   0.54, 2.65   0.49, 2.71
-least dead time (ns)     4.8          14.6         3.2
+S1 / S3 (ns)             146.3/145.3  134.6/126.6  130.6/130.3
+S2 / S4 (ns)             41.5/41.9    44.6/42.6    35.3/35.6
+highest rate (MHz)       2.52         2.40         2.88
+power at that rate (uW)  7.11         4.17         10.27
+timeouts (us)            0.54, 2.61   0.49, 2.23   0.47, 2.34
+least dead time (ns)     4.7          14.6         3.0
 =======================  ===========  ===========  ===========
 
 The following table gives the start-up block's figures (startup bench in the
