@@ -54,7 +54,7 @@ layout:
 	test -s build/layout/pwr_slice.gds
 
 extract: layout netlist
-	signoff extract layout/pwr_slice.toml pwr_slice
+	signoff extract signoff/pwr_slice.toml pwr_slice
 
 layout-png: layout
 	$(PYTHON) scripts/layout_png.py

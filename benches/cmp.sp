@@ -36,8 +36,8 @@ VTB  TB  0 {vcell}
 VBB  BB  0 0
 
 * ------------------------------------------------------------ blocks
-Xsense VCELL VPILOT VSTOR VLOC TA BA TB BB EN VS VR VTA VBA VTB VBB VE VL VSS sense
-Xbias  EN OK VBIAS VSS VBIAS IB2 VBIAS VBIAS VBIAS VBIAS VBIAS VBIAS VBIAS cmp_bias
+Xsense VCELL VPILOT VSTOR VLOC TA BA TB BB EN VS VR VTA VBA VTB VBB VE VL VSS EN sense
+Xbias  EN OK VBIAS VSS VBIAS IB2 VBIAS VBIAS VBIAS VBIAS VBIAS VBIAS VBIAS EN cmp_bias
 Xdut   VTA VBA OUT EN VCMP VSS IB2 cmp
 CW     OUT 0 20f
 

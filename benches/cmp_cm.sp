@@ -22,7 +22,7 @@ VD   INPS CMN PWL(0 {-over} 2.999u {-over} 3.001u {over} 3.999u {over} 4.001u {-
 RINP INPS INP 1k
 
 * ------------------------------------------------------------ blocks
-Xbias EN OK VBIAS VSS IB1 VBIAS VBIAS VBIAS VBIAS VBIAS VBIAS VBIAS VBIAS cmp_bias
+Xbias EN OK VBIAS VSS IB1 VBIAS VBIAS VBIAS VBIAS VBIAS VBIAS VBIAS VBIAS EN cmp_bias
 Xdut  INP INN OUT EN VCMP VSS IB1 cmp
 CW    OUT 0 20f
 

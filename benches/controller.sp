@@ -10,35 +10,39 @@ Vbias  sbias 0 {vdd}
 Rbias  sbias vbias 20
 
 * ------------------------------------------------------------ device
-Xdut rstn run cm ca cb id1 id2 id3 id4 vstor 0 p1 p2 p3 controller
+Xdut rstn run cm ca cb id1 id2 id3 id4 vstor 0 p1 p2 p3 dim controller
 
 * ------------------------------------------------------------ bias block
 * Kept on its own supply so that its current is not counted. The enable
 * rises after the operating point, so the reference starts through its
 * own start-up as it does in the macro.
-Xbias ben ok vbias 0 ib1 ib2 ib3 ib4 ib5 id1 id2 id3 id4 cmp_bias
+Xbias ben ok vbias 0 ib1 ib2 ib3 ib4 ib5 id1 id2 id3 id4 ben cmp_bias
 Vben   ben_s 0 pwl(0 0 20n 0 22n {vdd})
 Rben   ben_s ben 1k
 Cben   ben 0 10f
 
 * ------------------------------------------------------------ stimulus
 * 0 to 0.5 us reset, free run to 5 us, CA low to 10 us, CM low to
-* 21 us, RUN low with CA and CB low to 27 us, reset again from 27 us
-Vrstn  rstn_s 0 pwl(0 0 0.5u 0 0.503u {vdd} 27u {vdd} 27.003u 0)
-Vrun   run_s  0 pwl(0 {vdd} 21u {vdd} 21.003u 0)
+* 21 us, RUN low with CA and CB low to 27 us, reset from 27 us, free
+* run with DIM high from 28.5 us
+Vrstn  rstn_s 0 pwl(0 0 0.5u 0 0.503u {vdd} 27u {vdd} 27.003u 0 28.5u 0 28.503u {vdd})
+Vrun   run_s  0 pwl(0 {vdd} 21u {vdd} 21.003u 0 27.5u 0 27.503u {vdd})
 Vcm    cm_s   0 pwl(0 {vdd} 10u {vdd} 10.003u 0 21u 0 21.003u {vdd})
-Vca    ca_s   0 pwl(0 {vdd} 5u {vdd} 5.003u 0 10u 0 10.003u {vdd} 21u {vdd} 21.003u 0)
-Vcb    cb_s   0 pwl(0 {vdd} 21u {vdd} 21.003u 0)
+Vca    ca_s   0 pwl(0 {vdd} 5u {vdd} 5.003u 0 10u 0 10.003u {vdd} 21u {vdd} 21.003u 0 27.5u 0 27.503u {vdd})
+Vcb    cb_s   0 pwl(0 {vdd} 21u {vdd} 21.003u 0 27.5u 0 27.503u {vdd})
+Vdim   dim_s  0 pwl(0 0 27.5u 0 27.503u {vdd})
 Rrstn  rstn_s rstn 1k
 Rrun   run_s  run  1k
 Rcm    cm_s   cm   1k
 Rca    ca_s   ca   1k
 Rcb    cb_s   cb   1k
+Rdim   dim_s  dim  1k
 Crstn  rstn 0 10f
 Crun   run  0 10f
 Ccm    cm   0 10f
 Cca    ca   0 10f
 Ccb    cb   0 10f
+Cdim   dim  0 20f
 
 * ------------------------------------------------------------ loads
 * Gate input of one phase in pwr_slice (NAND with RUN), repeated for
@@ -69,7 +73,7 @@ Cw2    p2 0 {cwire}
 Cw3    p3 0 {cwire}
 .param cwire = 250f
 
-.tran 1n 28u
+.tran 1n 40u
 .save v(p1) v(p2) v(p3) v(stor) i(Vstor)
 
 .control
@@ -99,6 +103,15 @@ echo "t_s3_ns = $&t_s3_ns"
 echo "t_s4_ns = $&t_s4_ns"
 echo "f_max_mhz = $&f_max_mhz"
 
+* ------------------------------------------------------------ DIM high
+meas tran u1r when v(p1)=$&vh rise=2 td=28.5u
+meas tran u1f when v(p1)=$&vh fall=1 td=$&u1r
+meas tran u1n when v(p1)=$&vh rise=3 td=28.5u
+let t_s1_dim_ns = (u1f - u1r) * 1e9
+let f_dim_mhz = 1e-6 / (u1n - u1r)
+echo "t_s1_dim_ns = $&t_s1_dim_ns"
+echo "f_dim_mhz = $&f_dim_mhz"
+
 * ------------------------------------------------------------ power
 * Three whole cycles of the free run, load gates included
 meas tran i_run avg i(Vstor) from=$&t1r to=$&t1m
@@ -125,9 +138,10 @@ echo "f_run_low_mhz = $&f_run_low_mhz"
 
 * ------------------------------------------------------------ dead time
 * Gap from one phase below 10 % to the next above 10 %, in a free-run
-* cycle, a timeout cycle and a RUN-low cycle (negative is overlap)
+* cycle, a timeout cycle, a RUN-low cycle and a DIM cycle (negative is
+* overlap)
 let dead = 1
-foreach from 0.9u 11u 22u
+foreach from 0.9u 11u 22u 28.6u
   meas tran e1r when v(p1)=$&vh rise=2 td=$from
   meas tran e1f when v(p1)=$&vh fall=1 td=$&e1r
   meas tran e2r when v(p2)=$&vh rise=1 td=$&e1r

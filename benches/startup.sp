@@ -8,7 +8,12 @@ Vstor  stor 0 {vdd}
 Rstor  stor vstor 20
 
 * ------------------------------------------------------------ device
-Xdut vpilot vloc vstor 0 pd ok ce cl rstn run enb enc startup
+Xdut vpilot vloc vstor 0 pd ok vr cl rstn run enb enc ve ibe startup
+
+* the enable comparator's line from the bias block, whose own ready flag
+* is left open, since the bench drives OK
+Xbias enb okx vstor 0 ibx1 ibx2 ibx3 ibe ibx5 idx1 idx2 idx3 idx4 enc cmp_bias
+Cokx okx 0 10f
 
 * ------------------------------------------------------------ pilot cell
 * Dark to 5 us, then a slow ramp to the full-light open-circuit level
@@ -17,22 +22,28 @@ Rpil   pil vpilot 1meg
 
 * ------------------------------------------------------------ VLOC
 * Hold and gate load, and a replica-like charging current from 35 us
-* that leaves VLOC above VSTOR when CE falls at 45 us
+* that leaves VLOC above VSTOR when CE falls at about 45 us
 Cloc   vloc 0 100p
 Irep   0 vloc pwl(0 0 35u 0 35.01u 10u 43u 10u 43.01u 0)
 .ic v(vloc)=0
 
 * ------------------------------------------------------------ controls
 Vpd    pd_s 0 pwl(0 0 25u 0 25.003u {vdd} 30u {vdd} 30.003u 0)
-Vce    ce_s 0 pwl(0 0 32u 0 32.003u {vdd} 45u {vdd} 45.003u 0)
-Vok    ok_s 0 pwl(0 0 34u 0 34.003u {vdd})
+* VR sits at the pilot tap's level and VE steps below it from 31 to 44 us.
+* The enable comparator's line restarts with ENB at 30 us, so CE rises
+* about 3.5 us after the step at slow_cold, and OK follows at 36.5 us.
+Vvr    vr_s 0 0.2
+Vve    ve_s 0 pwl(0 0.25 31u 0.25 31.01u 0.15 44u 0.15 44.01u 0.25)
+Vok    ok_s 0 pwl(0 0 36.5u 0 36.503u {vdd})
 Vcl    cl_s 0 pwl(0 0 40u 0 40.003u {vdd})
 Rpd    pd_s pd 1k
-Rce    ce_s ce 1k
+Rvr    vr_s vr 300k
+Rve    ve_s ve 100k
 Rok    ok_s ok 1k
 Rcl    cl_s cl 1k
 Cpd    pd 0 10f
-Cce    ce 0 10f
+Cvr    vr 0 30p
+Cve    ve 0 0.5p
 Cok    ok 0 10f
 Ccl    cl 0 10f
 
@@ -81,13 +92,13 @@ let well_fwd_v = vecmax(fwd)
 echo "well_fwd_v = $&well_fwd_v"
 
 * VLOC above VSTOR while the backup gate is on, from the replica pulse
-* and from the return to Dim at 45 us with VLOC still high
+* and from the return to Dim near 45 us with VLOC still high
 let bk_on = v(xdut.bkg) lt (v(xdut.vmax) - 0.4)
 let backup_rev_mv = vecmax(bk_on * (v(vloc) - v(stor))) * 1000
 echo "backup_rev_mv = $&backup_rev_mv"
 
 * logic sequence, expected ENB ENC RSTN RUN at each check time
-compose tcheck values 4u 28u 31u 33u 36u 41u 46u
+compose tcheck values 4u 28u 31u 35.5u 38u 41u 46u
 compose xenb   values 0  0   1   1   1   1   1
 compose xenc   values 0  0   0   1   1   1   0
 compose xrstn  values 0  0   0   0   1   1   0

@@ -4,11 +4,11 @@ step -- whole macro through a step from full to 30 % light
 * ------------------------------------------------------------------
 
 .param skew     = 0
-.param sigma_cm = 4.9m
-.param tstep    = 25u
+.param sigma_cm = 1.342m
+.param tstep    = 35u
 .param dim      = 0.3
 .param tfree    = 0.2u
-.csparam tstop  = 85u
+.csparam tstop  = 95u
 
 * ---------------------------------------------------------------- cell, pilot, storage
 Vlight lightnode 0 pwl(0 1 {tstep} 1 {tstep+100n} {dim})
@@ -39,8 +39,8 @@ option klu
 * CM's whole input-referred offset and the VR and VS divider ratios move by
 * skew sigma, each in the direction that raises the tracked cell voltage for
 * positive skew. The offset sigma is CM's whole input-referred sigma from the
-* offset bench's fixed-seed run at tt (4.9 mV over 29 samples, the 30th beyond
-* the sweep), applied at the input pair.
+* offset bench's fixed-seed run at tt (1.342 mV over 30 samples), applied at
+* the input pair of cmp_track.
 op
 let nsig = v(skewnode)
 let shift = nsig*v(sigmanode)/2

@@ -134,27 +134,31 @@ run exists but does not pass yet, and the item stands in the open-item list.
        the comparator's sample run gave 4.4 mV at one sigma, dominated by
        the load mirror.
      - serious
-     - Load mirror 16/1.3 in two fingers (was 8/0.5). The skew is CM's whole
-       input-referred sigma from the sample run, applied at its input pair,
-       plus the divider ratios. Open: 2.50 mV sigma, 7.95 mV at 3 sigma
-       against 6 mV.
+     - CM is a cell of its own, cmp_track (input pair 160/3, mirror
+       32/2.6). Its sample run gives 1.342 mV one sigma, 4.12 mV at 3
+       sigma, and the step bench's skew is that sigma at its input pair
+       plus the divider ratios.
      - offset bench, own row cmp_offset (30 fixed-seed samples, tt);
        step bench's skew, rows cell_power_full and cell_power_dim.
    * - R3-2
      - Step at tt, 0.95 V, skew -3. At 30 % light the rate pins at
        1.65 MHz and storage gets 41.9 % of the maximum.
      - serious
-     - Open. A tripler gives at most 3 Vcell (1.06 V) to VLOC there, so the
-       stage cannot pull the cell to a target lowered by the skew, and CM
-       never asks for a lower rate. A rate near 1 MHz gave 55.6 %.
+     - A headroom flag DIM in cmp_track (VR against 0.194 of VSTOR)
+       lengthens the controller's least state at dim light, so the rate
+       falls to about 0.4 MHz with storage at 0.95 V. Open at 0.85 V, where
+       DIM stays low and the rate sits near 0.9 MHz (48.1 % at slow_cold,
+       skew -3, extracted slice).
      - step prints eff_dim_pct; own row eff_dim, every corner and skew.
    * - R3-3
      - Drain bench, pd 0, light 0.17 to 0.25. Between the light threshold
        and enable the macro drew up to 17.6 uA.
      - serious
-     - CE on a trickle line, the VE divider three times longer. Open: the
-       light detect, the disabled comparators' leakage and the bias
-       still exceed 5 uA at fast_hot, light 0.2.
+     - In Dim only the light detect and an enable comparator of its own in
+       the start-up block run, from a trickle core of about 0.1 uA. The full
+       bias core, the other comparators and the plate dividers wait for
+       ENC, and the VE divider draws 0.13 uA. Note that the enable is
+       ratiometric, so at 0.85 V storage it trips near 22 % light.
      - own row drain_dim at light 0.1, 0.15, 0.2 and 0.25, every corner.
    * - R3-4
      - The drawn slice. Single fingers of 300 to 900 um gave gate time
@@ -162,7 +166,8 @@ run exists but does not pass yet, and the item stands in the open-item list.
      - serious
      - Every switch in fingers of 10 um or less, strapped from both ends:
        under 30 ps per gate, estimated by hand.
-     - doc/measurements.rst; LVS of the drawn slice (open); row dead_time.
+     - doc/measurements.rst; LVS of the drawn slice in
+       signoff/pwr_slice.toml; row dead_time.
    * - R3-5
      - Block 4. The delays were resistors charging MOS capacitors, and
        ID1 to ID4 ended on wire loads.
@@ -174,30 +179,36 @@ run exists but does not pass yet, and the item stands in the open-item list.
      - cmp_bias. The reference had no defined operating point and the
        ready flag tripped before the current settled.
      - serious
-     - Weak-inversion core at a size ratio of 4 with a 4 x longer
-       degeneration, a start kick that releases, 2.9 pF on nbias, and a
-       ramp that restarts until the level holds.
+     - The first core is kept for the running state and a trickle core
+       feeds Dim. The bias bench cuts both loops and gives a return ratio of
+       at most 0.495 (slow_cold). The ready flag's ramp restarts with ENC
+       until the level holds, with a 5 % margin.
      - locked rows bias_stability and bias_startup; bias bench.
    * - R3-7
      - typ at slow_cold, 0.95 V. VLOC reached 1.839 V, because the limit
        trips at VSTOR plus a PMOS threshold.
      - moderate
-     - Open. A limit on a pilot tap through a sixth comparator was tried
-       and not kept (doc/failures.rst, 3.8).
+     - The limit still trips at VSTOR plus a threshold, but CL now joins
+       the main stage before VLOC reaches it: 1.751 V in the typ bench at
+       slow_cold with the extracted slice. A limit on a pilot tap was
+       tried and not kept (doc/failures.rst, 3.8 and 3.13).
      - own row vloc_limit_typ, every corner.
    * - R3-8
      - typ at tt. The replica drew 41.9 uW against 20 uW.
      - moderate
-     - Open. The high-side gates alone take about 10 pC a cycle from VLOC
-       (replica bench, 20.8 uA at 2 MHz), which costs about 23 uW
-       delivered.
+     - Share switches in the replica cut its bottom-plate loss (36.1 to
+       29.9 uW in its own bench). Open: the high-side gates still take
+       about 9 pC a cycle from VLOC, and the replica draws 39.0 uW in the
+       typ bench at tt with the extracted slice. Control power is 65.5 uW.
      - typ prints p_rep_uw; row control_power.
    * - R3-9
      - typ at fast_hot. The 95 % checks timed out, 0.806 MHz and 122.6 mV
        of ripple.
      - moderate
-     - The offset reduced with the larger mirror. The thresholds are not
-       centred yet.
+     - With CM's lower offset the typ bench at fast_hot runs at 2.29 MHz
+       with 49.6 mV of ripple (extracted slice). The thresholds were not
+       moved, because centring them raised the rate and the control power
+       at tt (doc/failures.rst, 2.17).
      - typ prints the rate and ripple at every corner.
    * - R3-10
      - typ at tt. The window started while the circuit left a burst

@@ -126,7 +126,11 @@ Degenerating it gave 94 to 117 ns at slow_cold, so it is not applied. Open.
 --------------
 
 The bias ready flag's level check trips on the rising edge before the current
-is within 10 %, and it does not see a static current error. Open.
+is within 10 %, and it does not see a static current error. Fix: the ramp
+restarts with ENC and runs about four times longer (MOK 0.5 um), and the
+level margin is 5 % (MLP 2.1 um). OK now comes 0.78 to 4.07 us after the
+current is within 10 % (bias bench, fast_hot and slow_cold), although the
+level check alone still trips early.
 
 2.3 Floating sense ground
 -------------------------
@@ -174,7 +178,78 @@ flag that lengthens the least state at dim light gave 1.48 mV one sigma of
 offset and 66.7 % efficiency after the step at tt, 0.95 V, skew -3 (step
 bench), against 42.0 %. It was built on top of the reworked bias of 2.9 and
 was run at tt only, and at fast_hot on a 30 % light bench it reached only
-55.1 %. Not kept for that reason, and R3-1 and R3-2 stay open.
+55.1 %. Not kept for that reason at first. The cell was later ported to the
+first bias core (2.13 to 2.16 give what it then met), and it is the tracking
+comparator now.
+
+2.11 Bias bench did not finish
+------------------------------
+
+At tt and fast_hot the bias bench did not finish within its 4 minutes.
+Cause: the loop-cut copy's 1 GH inductor and 1 F capacitor stayed in the
+22 us transient. Fix: the copies run the transient closed through 1 nH and
+1 fF (alter) and get the cut back for the operating point and .ac. The bench
+now takes about 10 s a corner.
+
+2.12 Trickle core scaled from the full core
+-------------------------------------------
+
+A trickle core for Dim made by scaling the full core (NMOS W/L 0.05 at
+L = 8.4, ten times the degeneration) gave ID1 of 0.232, 0.489 and 0.735 uA
+against 0.310, 0.510 and 0.764 uA (slow_cold, tt, fast_hot), 25 % low at
+slow_cold, which would move the delay cells and the check delay. Fix: the full
+core is kept as it was and runs only while ENC is high, and a separate
+trickle core of about 0.1 uA feeds the enable comparator alone.
+
+2.13 Enable comparator at trickle current
+-----------------------------------------
+
+CE could not stay a copy of the shared comparator cell at trickle current.
+Cause: the cell's bias node carries about 1.2 pF of gates, so at 6 to 25 nA
+it takes 15 to 60 us to decide. Fix: an enable comparator of its own in the
+start-up block.
+
+2.14 Trickle line moved by the main stage
+-----------------------------------------
+
+bias_startup read 34.6 us at slow_cold. Cause: the enable comparator's line
+at 18 nA dipped 10.7 % when the main stage started, because VSTOR steps up
+about 28 mV through its 20 ohm. Fix: two trickle units, 0.8 pF on tnbias and
+0.4 pF from tpbias to VSTOR. bias_startup is then 4.28 us at slow_cold, with
+excursions within 6.3 %.
+
+2.15 Enable comparator in triode at fast_hot
+--------------------------------------------
+
+The macro did not wake at fast_hot and 30 % light. Cause: in the first enable
+comparator ME5 (8/8) loaded the first stage with 0.56 pF, which slewed at
+about 2 mV/us, and its input pair ran in triode (tail 0.42 V, load 0.33 V).
+Fix: input pair 4/8, loads 8/4, ME5 4/1. Wake at 30 % light is 3.48 us at
+fast_hot.
+
+2.16 Headroom flag of the tracking comparator
+---------------------------------------------
+
+The headroom flag DIM, a comparator of VR against a tap of VSTOR, first spread
+6.5 mV one sigma with an 8/2 pair and a 4/2 mirror, about its whole window
+between full and 30 % light. At fast_hot its trip moved 2.5 % lower, because
+MD5 at L = 0.5 had a higher threshold than the mirror at L = 2.6 and pushed
+the pair near triode. The tap at a fifth of VSTOR ignored the storage pin's
+rise of about 25 mV at full light behind its 20 ohm, and with the divider
+opened at its foot the tap started at VSTOR, so DIM rose for 3 us at enable
+at full light. Fix: pair 80/3, mirror 32/2.6, MD5 48/2.6, the tap at 0.194
+with 2 pF on it, and the enable switch at the top of the divider. The trip
+then spreads about 1.9 mV one sigma (30 samples at tt, a bench outside
+signoff/), 0.1942, 0.1964 and 0.1937 of VSTOR at tt, fast_hot and slow_cold.
+
+2.17 Centred checks, not kept
+-----------------------------
+
+The 95 % checks were lowered to about 92.3 % (XRBA2 and XRBB2 at L = 65
+instead of 62.6) against the timeouts at fast_hot. The typ bench at fast_hot
+then held one mode at 1.53 MHz (65.4 %, halves 0.04 point apart), but at tt
+the rate rose to 2.25 MHz, efficiency fell from 65.5 to 64.1 % and control
+power rose to 69.3 uW against the 70 uW row. Not kept.
 
 3 Controller and start-up
 =========================
@@ -295,6 +370,56 @@ so nbias moves with the controller. Fix: 2.9 pF of MIM on nbias. The bias
 then settles in 3.07 us at slow_cold and 1.13 us at fast_hot, against a limit
 of 20 us.
 
+3.11 VLOC detector draw in Dim and power-down
+---------------------------------------------
+
+The VLOC detector drew 0.57 uA in its sinks and 0.23 uA of shoot-through in
+its inverter at fast_hot, in Dim and in power-down. Fix: sink stacks twice as
+long and a weak inverter. drain_pd went from 4.08 to 3.42 uA.
+
+3.12 Least state at dim light
+-----------------------------
+
+With 182 um2 added to the least-state ramp, efficiency after the step to 30 %
+light was 56.5 % at 0.63 MHz at fast_hot (a 30 % light bench outside
+signoff/), 1.5 points over the row. Fix: CD1X at 40/7.6 (304 um2), which gives
+0.42 MHz and 61.0 % (step bench, fast_hot, 0.95 V, skew -3).
+
+3.13 VLOC peak at start
+-----------------------
+
+VLOC reached 1.846 V in the typ bench at slow_cold with storage at 0.95 V,
+where its limit trips. Cause: CL is enabled together with the controller's
+release from reset, and its bias node slewed from VSTOR to its level on IB5
+alone, so CL stayed blind for about 3 us while the replica lifted VLOC to
+the limit (VL above VS from 7.3 us, CL high at 8.75 us). Speed-up capacitors
+on the VL divider and a lower tap pair for CL did not move the peak. A
+0.2 pF capacitor from each comparator's inverted enable to its bias node
+brought the peak to 1.654 V, but it moved CE's bias line by 10 % when the
+running comparators were enabled together (bias_startup 18.6 us), and 0.29 pF
+on IB5 alone gave 1.540 V. Neither was applied, because the trickle bias of
+2.12 changed how the comparators start: with it the peak is 1.727 V in the
+typ bench at slow_cold on the schematic slice with its wells.
+
+3.14 Replica bottom plates
+--------------------------
+
+The replica drew 36.1 uW in its own bench at tt, against 20 uW in the power
+budget. A run without the well diodes of its four flying capacitors gave
+26.9 uW, so about 9 uW went into their bottom plates. Fix: share switches
+between the halves' bottom plates as in the slice, at 6 % of the slice's
+width with their gates on VSTOR. The replica bench then gave 29.9 uW and the
+typ bench's replica branch 37.2 uW instead of 40.2 uW (tt, schematic slice).
+
+3.15 Two-step high-side gate drive, not kept
+--------------------------------------------
+
+An NMOS follower from VSTOR beside each nH driver (W = 40 and 100) was tried,
+so that VLOC would only top up the high-side gates. The slices' VLOC load fell
+from 20.5 to 19.3 uA (replica bench, tt). Cause: most of those gates' charge
+is inversion charge above VCELL plus a threshold, out of the follower's
+reach. Not kept.
+
 4 Scripts and benches
 =====================
 
@@ -320,6 +445,34 @@ the gate alone.
 
 A bench computed its window from a .param inside .control and read an empty
 value. Cause: .param values are not expanded in .control. Fix: .csparam.
+
+4.4 Sense bench read VR's lag
+-----------------------------
+
+The sense bench read the enable threshold from the pilot ramp, and the 30 pF
+on VR lags that ramp by about 2 mV. Fix: the thresholds are read from VR
+itself, and the ramp is four times slower.
+
+4.5 Start-up bench timing
+-------------------------
+
+With the enable comparator in the start-up block, CE rises about 3.5 us after
+VE steps at slow_cold, so the start-up bench's sequence check failed. Fix:
+the check times and the OK edge of the bench follow.
+
+4.6 Controller bench too short for DIM
+--------------------------------------
+
+The controller bench's DIM cycle ran past the end of the run. Fix: the run is
+40 us, because the DIM cycle lasts 2.6 us at tt.
+
+4.7 Drain bench at slow_cold and 25 % light
+-------------------------------------------
+
+At slow_cold the drain bench's operating point fails, and ngspice's transient
+fallback leaves VR (30 pF) at 0.141 V instead of 0.166 V, so the run at 25 %
+light reads a Dim current (0.54 uA), although at 0.85 V storage the macro
+enables there by design and charges storage. Open.
 
 5 Drawn slice
 =============
@@ -375,4 +528,38 @@ halves of its window and 72.6 uW of control power, and the slice bench gave
 321 ohm and 69.7 % against 301 ohm and 74.1 % on the schematic. Cause, in
 part: Magic gives each bottom plate 53.6 to 53.8 pF of linear n-well
 capacitance to VSS, where the schematic's well diode gives about 36 pF at zero
-bias. Open: the slice stays outside the whole-macro benches.
+bias, and the 20 tap rings of each plate add about 24 % of well to the
+360,000 um2 of gate. The extra control power was in the replica branch, from
+the driver nets of 5.7. Open: the bottom-plate loss (82.4 against 47.3 uW a
+slice at tt), for which one well per plate with shared tap stripes would be
+the next layout.
+
+5.7 Driver nets on long risers
+------------------------------
+
+The first extracted slice missed charge_reuse (0.721 at tt). Cause: each
+driver-chain net reached the channel through its own riser per terminal, 55
+to 140 fF a net against the sheet's 3 to 5 fF, so the delay from P1 falling
+to nL1 falling grew from 6.3 to 27 ns and half A's low-side switches held the
+plates low through the share phase. Fix: nets that stay inside the driver
+chains run on metal 4 tracks under the device row. They carry 10 to 39 fF,
+the delay is 12.8 ns and the row reads 0.507.
+
+5.8 Driver first stages at slow_cold
+------------------------------------
+
+With the under-row tracks the slice bench still failed at slow_cold (0.920,
+with negative losses). Cause: P1 falling to nL1 falling took 47.9 ns while nS
+rose 19.7 ns after P2, so BB's charge went to ground through SH1 and S2A. The
+first stages were sized for 5 fF with L = 0.5 lvt pull-ups at 0.85 V. Fix:
+the gates and first two stages of the five VSTOR chains twice as wide. The
+delay is 21.3 ns and the row reads 0.558.
+
+5.9 Tap rings booked as a drain junction
+----------------------------------------
+
+Magic books the n-tap rings of the capacitor wells as an NMOS drain junction,
+about 5,300 um2 and 61.5 mm of perimeter (about 8 pF at 0.2 V) on BA, BB and
+B2B. Cause: the kit's extraction rules put n-tap and n-diffusion in one
+resistance class, and ext2spice puts a node's whole diffusion on one device.
+Not corrected, so the extraction stays conservative.

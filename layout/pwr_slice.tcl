@@ -73,20 +73,20 @@ set halfB {
 }
 
 set driveP1 {
-    GP1PA     pfet_01v8_lvt  0.84   0.5     1  {a1b P1 VSTOR VSTOR}
-    GP1PB     pfet_01v8_lvt  0.84   0.5     1  {a1b RUN VSTOR VSTOR}
-    GP1NA     nfet_01v8      0.84   0.15    1  {a1b P1 xgp1_n VSS}
-    GP1NB     nfet_01v8      0.84   0.15    1  {xgp1_n RUN VSS VSS}
-    DnL1_1P   pfet_01v8_lvt  0.84   0.5     1  {nL1_x1 a1b VSTOR VSTOR}
-    DnL1_1N   nfet_01v8      0.42   0.15    1  {nL1_x1 a1b VSS VSS}
-    DnL1_2P   pfet_01v8_lvt  1.5    0.5     1  {nL1_x2 nL1_x1 VSTOR VSTOR}
-    DnL1_2N   nfet_01v8      1.5    0.15    1  {nL1_x2 nL1_x1 VSS VSS}
+    GP1PA     pfet_01v8_lvt  1.68   0.5     1  {a1b P1 VSTOR VSTOR}
+    GP1PB     pfet_01v8_lvt  1.68   0.5     1  {a1b RUN VSTOR VSTOR}
+    GP1NA     nfet_01v8      1.68   0.15    1  {a1b P1 xgp1_n VSS}
+    GP1NB     nfet_01v8      1.68   0.15    1  {xgp1_n RUN VSS VSS}
+    DnL1_1P   pfet_01v8_lvt  1.68   0.5     1  {nL1_x1 a1b VSTOR VSTOR}
+    DnL1_1N   nfet_01v8      0.84   0.15    1  {nL1_x1 a1b VSS VSS}
+    DnL1_2P   pfet_01v8_lvt  3      0.5     1  {nL1_x2 nL1_x1 VSTOR VSTOR}
+    DnL1_2N   nfet_01v8      3      0.15    1  {nL1_x2 nL1_x1 VSS VSS}
     DnL1_3P   pfet_01v8_lvt  8.4    0.5     2  {nL1 nL1_x2 VSTOR VSTOR}
     DnL1_3N   nfet_01v8      6      0.15    1  {nL1 nL1_x2 VSS VSS}
-    DpL1_1P   pfet_01v8_lvt  0.84   0.5     1  {pL1_x1 a1b VSTOR VSTOR}
-    DpL1_1N   nfet_01v8      0.42   0.15    1  {pL1_x1 a1b VSS VSS}
-    DpL1_2P   pfet_01v8_lvt  1.6    0.5     1  {pL1_x2 pL1_x1 VSTOR VSTOR}
-    DpL1_2N   nfet_01v8      0.8    0.15    1  {pL1_x2 pL1_x1 VSS VSS}
+    DpL1_1P   pfet_01v8_lvt  1.68   0.5     1  {pL1_x1 a1b VSTOR VSTOR}
+    DpL1_1N   nfet_01v8      0.84   0.15    1  {pL1_x1 a1b VSS VSS}
+    DpL1_2P   pfet_01v8_lvt  3.2    0.5     1  {pL1_x2 pL1_x1 VSTOR VSTOR}
+    DpL1_2N   nfet_01v8      1.6    0.15    1  {pL1_x2 pL1_x1 VSS VSS}
     DpL1_3P   pfet_01v8_lvt  8.4    0.5     1  {pL1_x3 pL1_x2 VSTOR VSTOR}
     DpL1_3N   nfet_01v8      3      0.15    1  {pL1_x3 pL1_x2 VSS VSS}
     DpL1_4P   pfet_01v8_lvt  7      0.5    12  {pL1 pL1_x3 VSTOR VSTOR}
@@ -102,20 +102,20 @@ set driveP1 {
 }
 
 set driveP3 {
-    GP3PA     pfet_01v8_lvt  0.84   0.5     1  {a3b P3 VSTOR VSTOR}
-    GP3PB     pfet_01v8_lvt  0.84   0.5     1  {a3b RUN VSTOR VSTOR}
-    GP3NA     nfet_01v8      0.84   0.15    1  {a3b P3 xgp3_n VSS}
-    GP3NB     nfet_01v8      0.84   0.15    1  {xgp3_n RUN VSS VSS}
-    DnL3_1P   pfet_01v8_lvt  0.84   0.5     1  {nL3_x1 a3b VSTOR VSTOR}
-    DnL3_1N   nfet_01v8      0.42   0.15    1  {nL3_x1 a3b VSS VSS}
-    DnL3_2P   pfet_01v8_lvt  1.5    0.5     1  {nL3_x2 nL3_x1 VSTOR VSTOR}
-    DnL3_2N   nfet_01v8      1.5    0.15    1  {nL3_x2 nL3_x1 VSS VSS}
+    GP3PA     pfet_01v8_lvt  1.68   0.5     1  {a3b P3 VSTOR VSTOR}
+    GP3PB     pfet_01v8_lvt  1.68   0.5     1  {a3b RUN VSTOR VSTOR}
+    GP3NA     nfet_01v8      1.68   0.15    1  {a3b P3 xgp3_n VSS}
+    GP3NB     nfet_01v8      1.68   0.15    1  {xgp3_n RUN VSS VSS}
+    DnL3_1P   pfet_01v8_lvt  1.68   0.5     1  {nL3_x1 a3b VSTOR VSTOR}
+    DnL3_1N   nfet_01v8      0.84   0.15    1  {nL3_x1 a3b VSS VSS}
+    DnL3_2P   pfet_01v8_lvt  3      0.5     1  {nL3_x2 nL3_x1 VSTOR VSTOR}
+    DnL3_2N   nfet_01v8      3      0.15    1  {nL3_x2 nL3_x1 VSS VSS}
     DnL3_3P   pfet_01v8_lvt  8.4    0.5     2  {nL3 nL3_x2 VSTOR VSTOR}
     DnL3_3N   nfet_01v8      6      0.15    1  {nL3 nL3_x2 VSS VSS}
-    DpL3_1P   pfet_01v8_lvt  0.84   0.5     1  {pL3_x1 a3b VSTOR VSTOR}
-    DpL3_1N   nfet_01v8      0.42   0.15    1  {pL3_x1 a3b VSS VSS}
-    DpL3_2P   pfet_01v8_lvt  1.6    0.5     1  {pL3_x2 pL3_x1 VSTOR VSTOR}
-    DpL3_2N   nfet_01v8      0.8    0.15    1  {pL3_x2 pL3_x1 VSS VSS}
+    DpL3_1P   pfet_01v8_lvt  1.68   0.5     1  {pL3_x1 a3b VSTOR VSTOR}
+    DpL3_1N   nfet_01v8      0.84   0.15    1  {pL3_x1 a3b VSS VSS}
+    DpL3_2P   pfet_01v8_lvt  3.2    0.5     1  {pL3_x2 pL3_x1 VSTOR VSTOR}
+    DpL3_2N   nfet_01v8      1.6    0.15    1  {pL3_x2 pL3_x1 VSS VSS}
     DpL3_3P   pfet_01v8_lvt  8.4    0.5     1  {pL3_x3 pL3_x2 VSTOR VSTOR}
     DpL3_3N   nfet_01v8      3      0.15    1  {pL3_x3 pL3_x2 VSS VSS}
     DpL3_4P   pfet_01v8_lvt  7      0.5    12  {pL3 pL3_x3 VSTOR VSTOR}
@@ -131,14 +131,14 @@ set driveP3 {
 }
 
 set share {
-    GP2PA     pfet_01v8_lvt  0.84   0.5     1  {a2b P2 VSTOR VSTOR}
-    GP2PB     pfet_01v8_lvt  0.84   0.5     1  {a2b RUN VSTOR VSTOR}
-    GP2NA     nfet_01v8      0.84   0.15    1  {a2b P2 xgp2_n VSS}
-    GP2NB     nfet_01v8      0.84   0.15    1  {xgp2_n RUN VSS VSS}
-    DnS_1P    pfet_01v8_lvt  0.84   0.5     1  {nS_x1 a2b VSTOR VSTOR}
-    DnS_1N    nfet_01v8      0.42   0.15    1  {nS_x1 a2b VSS VSS}
-    DnS_2P    pfet_01v8_lvt  1.5    0.5     1  {nS_x2 nS_x1 VSTOR VSTOR}
-    DnS_2N    nfet_01v8      1.5    0.15    1  {nS_x2 nS_x1 VSS VSS}
+    GP2PA     pfet_01v8_lvt  1.68   0.5     1  {a2b P2 VSTOR VSTOR}
+    GP2PB     pfet_01v8_lvt  1.68   0.5     1  {a2b RUN VSTOR VSTOR}
+    GP2NA     nfet_01v8      1.68   0.15    1  {a2b P2 xgp2_n VSS}
+    GP2NB     nfet_01v8      1.68   0.15    1  {xgp2_n RUN VSS VSS}
+    DnS_1P    pfet_01v8_lvt  1.68   0.5     1  {nS_x1 a2b VSTOR VSTOR}
+    DnS_1N    nfet_01v8      0.84   0.15    1  {nS_x1 a2b VSS VSS}
+    DnS_2P    pfet_01v8_lvt  3      0.5     1  {nS_x2 nS_x1 VSTOR VSTOR}
+    DnS_2N    nfet_01v8      3      0.15    1  {nS_x2 nS_x1 VSS VSS}
     DnS_3P    pfet_01v8_lvt  5.6    0.5     2  {nS nS_x2 VSTOR VSTOR}
     DnS_3N    nfet_01v8      4      0.15    1  {nS nS_x2 VSS VSS}
     LnHS_N1   nfet_01v8_lvt  2      0.15    1  {nHS_ob nS_x1 VSS VSS}
@@ -363,17 +363,51 @@ set rowtop 0
 foreach entry $lanes { set rowtop [expr {max($rowtop, [lindex $entry 2])}] }
 set rowtop [expr {$rowtop + [u 30]}]
 
+# Nets inside the driver chains stay under the device row, so their risers
+# are a few um long instead of crossing the row and the whole channel.
+set shared [concat $power $ports VLOC]
+foreach {name model w l nf terminals} [concat $halfA $halfB $caps] { lappend shared {*}$terminals }
+foreach {name model w l nf terminals} $share {
+    if {[string match SH* $name]} { lappend shared {*}$terminals }
+}
+set localspan [dict create]
+foreach entry $lanes {
+    lassign $entry net lx
+    if {$net in $shared} continue
+    if {[dict exists $localspan $net]} {
+        lassign [dict get $localspan $net] a b
+        dict set localspan $net [list [expr {min($a, $lx)}] [expr {max($b, $lx)}]]
+    } else {
+        dict set localspan $net [list $lx $lx]
+    }
+}
+
+# under-row tracks, reused along the row where their spans do not overlap
+set trackwidth [dict create]
+set tracky [dict create]
+set rowends {}
+foreach net [lsort -command {apply {{a b} {
+    expr {[lindex [dict get $::localspan $a] 0] - [lindex [dict get $::localspan $b] 0]}
+}}} [dict keys $localspan]] {
+    lassign [dict get $localspan $net] a b
+    set row 0
+    while {$row < [llength $rowends] && [lindex $rowends $row] > $a - [u 3]} { incr row }
+    if {$row == [llength $rowends]} { lappend rowends $b } else { lset rowends $row $b }
+    dict set tracky $net [expr {[u -4] - $row * [u 1.6]}]
+    dict set trackwidth $net [u 0.6]
+}
+
+# high-side gate nets next to the power straps, as they swing from VLOC
 set nets {}
-foreach net [concat $power [lsort -unique [lmap entry $lanes {lindex $entry 0}]]] {
-    if {$net ni $nets} { lappend nets $net }
+set first [concat $power {nH1 nH3 nHS}]
+foreach net [concat $first [lsort -unique [lmap entry $lanes {lindex $entry 0}]]] {
+    if {$net ni $nets && ![dict exists $localspan $net]} { lappend nets $net }
 }
 foreach {name model w l nf terminals} $caps {
     foreach net $terminals { if {$net ni $nets} { lappend nets $net } }
 }
 
 # channel tracks, the power straps first
-set trackwidth [dict create]
-set tracky [dict create]
 set y [expr {$rowtop}]
 foreach net $nets {
     set width [expr {$net in $power ? [u 10] : [u 0.6]}]
@@ -427,7 +461,7 @@ set xmin [u -30]
 set xmax [expr {max($right, $rowright) + [u 30]}]
 foreach net $power { dict set extent $net [list $xmin $xmax] }
 
-foreach net $nets {
+foreach net [concat $nets [dict keys $localspan]] {
     lassign [dict get $extent $net] a b
     set ty [dict get $tracky $net]
     set half [expr {[dict get $trackwidth $net] / 2}]

@@ -473,7 +473,7 @@ C {devices/lab_pin.sym} 2100 -10 0 1 {name=l201 lab=VSTOR}
 C {devices/lab_pin.sym} 2100 50 0 1 {name=l202 lab=hyst}
 C {devices/lab_pin.sym} 2100 20 0 1 {name=l203 lab=VSTOR}
 C {devices/lab_pin.sym} 2060 20 0 0 {name=l204 lab=pbias}
-T {Narrow lvt runs about 3x its W/L ratio. About 4 nA in CE gives 1 % hysteresis on the 370k pilot tap. A main comparator injects 4 times as much, 0.5 mV on a 30k plate tap} 2190 0 0 0 0.2 0.2 {}
+T {Narrow lvt runs about 3x its W/L ratio. A comparator on one unit injects about 16 nA, 0.5 mV on a 30k plate tap} 2190 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 180 0 0 {name=MH2
 L=0.15
 W=0.42

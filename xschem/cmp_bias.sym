@@ -8,7 +8,7 @@ V {}
 S {}
 E {}
 T {----------------------------------------
-cmp_bias.sym  self-biased current reference with ready flag
+cmp_bias.sym  full-current and trickle references, ready flag
 ----------------------------------------} -130 -220 0 0 0.2 0.2 {}
 P 4 5 -100 -130 100 -130 100 130 -100 130 -100 -130 {}
 T {@symname} -40 -160 0 0 0.3 0.3 {}
@@ -52,3 +52,6 @@ T {ID3} 95 84 0 1 0.2 0.2 {}
 B 5 117.5 107.5 122.5 112.5 {name=ID4 dir=inout}
 L 4 120 110 100 110 {}
 T {ID4} 95 104 0 1 0.2 0.2 {}
+B 5 -122.5 -92.5 -117.5 -87.5 {name=ENC dir=in}
+L 4 -120 -90 -100 -90 {}
+T {ENC} -95 -96 0 0 0.2 0.2 {}

@@ -55,3 +55,6 @@ T {P2} 95 54 0 1 0.2 0.2 {}
 B 5 117.5 77.5 122.5 82.5 {name=P3 dir=out}
 L 4 120 80 100 80 {}
 T {P3} 95 74 0 1 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=DIM dir=in}
+L 4 -120 20 -100 20 {}
+T {DIM} -95 14 0 0 0.2 0.2 {}

@@ -67,3 +67,6 @@ T {VL} 95 74 0 1 0.2 0.2 {}
 B 5 117.5 97.5 122.5 102.5 {name=VSS dir=inout}
 L 4 120 100 100 100 {}
 T {VSS} 95 94 0 1 0.2 0.2 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=ENC dir=in}
+L 4 -120 80 -100 80 {}
+T {ENC} -95 74 0 0 0.2 0.2 {}

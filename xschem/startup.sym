@@ -31,9 +31,9 @@ T {PD} -95 -46 0 0 0.2 0.2 {}
 B 5 -122.5 -22.5 -117.5 -17.5 {name=OK dir=in}
 L 4 -120 -20 -100 -20 {}
 T {OK} -95 -26 0 0 0.2 0.2 {}
-B 5 -122.5 -2.5 -117.5 2.5 {name=CE dir=in}
+B 5 -122.5 -2.5 -117.5 2.5 {name=VR dir=in}
 L 4 -120 0 -100 0 {}
-T {CE} -95 -6 0 0 0.2 0.2 {}
+T {VR} -95 -6 0 0 0.2 0.2 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=CL dir=in}
 L 4 -120 20 -100 20 {}
 T {CL} -95 14 0 0 0.2 0.2 {}
@@ -49,3 +49,9 @@ T {ENB} 95 34 0 1 0.2 0.2 {}
 B 5 117.5 57.5 122.5 62.5 {name=ENC dir=out}
 L 4 120 60 100 60 {}
 T {ENC} 95 54 0 1 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=VE dir=in}
+L 4 -120 40 -100 40 {}
+T {VE} -95 34 0 0 0.2 0.2 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=IBE dir=inout}
+L 4 -120 60 -100 60 {}
+T {IBE} -95 54 0 0 0.2 0.2 {}
