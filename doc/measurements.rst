@@ -2,9 +2,11 @@
 Roltrip measurements
 =====================
 
-Every figure here comes from the schematic, simulated by `signoff sim
-signoff/roltrip.toml BENCH --corner CORNER` with the kit's models, one ngspice
-thread per run. The bench and corner are named with each table.
+Every figure here comes from `signoff sim signoff/roltrip.toml BENCH --corner
+CORNER` or from a sign-off run, with the kit's models and one ngspice thread
+per run. The bench, the run and whether the slice is its schematic or its
+extraction are named with each table. Block benches that do not hold the slice
+are the same in both.
 
 1 Capacitor unit
 ================
@@ -42,24 +44,29 @@ capacitor of the plan for two slices in parallel (5.2 nF per position).
 The slice bench drives one pwr_slice from phase sources of the controller's
 shape (217.5 ns phases, 25 ns share, 2.5 ns dead times, 500 ns period), with
 the cell at 0.403 V through 1 ohm, VLOC at 1.15 V through 50 ohm and storage
-through 20 ohm. It runs once with the share pulse and once with it held low,
-and reads the bottom-plate loss from the well junction current drawn outside
-the share phase, at the level it is drawn from.
+through 20 ohm. It runs once with the share pulse and once with it held low.
+The bottom-plate loss is read from the plates' own lifts over four cycles,
+each weighted by the level it is lifted to, because the extraction gives the
+wells as fixed capacitors and has no well diode to probe.
 
-The following table gives the slice figures (slice bench, in the sign-off
-run).
+The following table gives the slice figures (slice bench on the extracted
+slice, in the sign-off run of signoff/pwr_slice.toml).
 
 =========  ==========  ==========  ========  ==============  ================  ========
 Corner     Rout (ohm)  Efficiency  Charge    Loss, shared    Loss, not shared  Ratio
 =========  ==========  ==========  ========  ==============  ================  ========
-tt         301         74.1 %      98.3 %    52.1 uW         95.5 uW           0.546
-slow_cold  497         66.6 %      94.9 %    40.5 uW         77.4 uW           0.523
-fast_hot   270         73.6 %      98.9 %    56.8 uW         101.9 uW          0.558
+tt         310         70.4 %      98.3 %    82.4 uW         166.6 uW          0.495
+slow_cold  533         62.6 %      94.6 %    66.2 uW         118.7 uW          0.558
+fast_hot   275         70.6 %      99.1 %    80.9 uW         165.5 uW          0.489
 =========  ==========  ==========  ========  ==============  ================  ========
 
 Charge is the voltage of C1A at the end of its P1 phase over the cell
 voltage. The share phase removes about half of the bottom-plate loss at every
-corner, as the charge reuse intends.
+corner, as the charge reuse intends. The schematic with its well diodes gave
+301 ohm, 74.1 % and 52.1 uW of shared loss at tt. Each drawn bottom plate
+carries about 54 pF of well, because the 20 tap rings of a plate add about
+24 % to its 360,000 um2 of gate, and Magic books the rings' n-tap as a drain
+junction besides (doc/failures.rst, 5.9).
 
 Every switch is drawn in fingers of 10 um or less, with its gate strapped in
 metal1 from both ends. The gate delay was estimated by hand from 48 ohm per
@@ -111,23 +118,82 @@ comparator alone at slow_cold does not decide within 60 ns at any common mode
 from a 1 kohm source, so its common-mode range there is empty. This is an
 open item.
 
+CM is a cell of its own, cmp_track, with an input pair of 160/3 and a mirror
+of 32/2.6 on the same bias line IB1, and a second comparator that raises DIM
+when VR falls below 0.194 of VSTOR. The following table gives its figures
+(offset bench with 30 fixed-seed samples at tt, and a DIM trip bench of 30
+samples outside signoff/, schematic).
+
+=======================================  =========  ===========  ==========
+Figure                                   tt         slow_cold    fast_hot
+=======================================  =========  ===========  ==========
+CM offset, one sigma (mV)                1.342
+CM offset, 3 sigma about the mean (mV)   4.12
+DIM trip, fraction of VSTOR              0.1942     0.1937       0.1964
+DIM trip spread, one sigma (mV)          1.9
+=======================================  =========  ===========  ==========
+
+The step bench's skew is CM's sigma from this offset run (1.342 mV) at its
+input pair, together with the sense and pilot divider ratios. DIM never rose
+at full light in the step runs (highest level 0.4 mV), and it rises 21 to
+27 us after the step to 30 % light with storage at 0.95 V. With storage at
+0.85 V it stays low.
+
+3.1 Bias and the Dim state
+--------------------------
+
+The bias block holds two self-biased cores. The first core runs while ENC is
+high and feeds IB1 to IB5 and ID1 to ID4. In Dim a trickle core of about
+0.1 uA feeds only the enable comparator's line. The bias bench cuts both
+loops and runs .ac at the operating point. The following table gives its
+figures (bias bench, `signoff sim` at each corner).
+
+====================================  =====  =========  ========
+Figure                                tt     slow_cold  fast_hot
+====================================  =====  =========  ========
+return ratio, largest (full core)     0.464  0.495      0.449
+return ratio, largest (trickle core)  0.461  0.491      0.441
+trickle line within 10 % (us)         2.97   2.36       2.17
+IB1 (uA)                              0.255  0.163      0.366
+ID1 (uA)                              0.505  0.322      0.727
+full core within 10 % after ENC (us)  0.64   2.58       0.51
+OK after ENC (us)                     2.37   6.65       1.29
+bias draw in Dim (uA)                 0.27   0.19       0.38
+====================================  =====  =========  ========
+
+The enable comparator CE compares VR with a tap of VSTOR, so its threshold is
+a ratio of pilot voltage to storage voltage. The following table gives it as
+that ratio (1.86 Vpilot/VSTOR) and as a fraction of full light from the pilot
+model (sense bench, `signoff sim` at each corner).
+
+====================  ======  ======  ============  ============
+Corner (storage)      On      Off     On, light     Off, light
+====================  ======  ======  ============  ============
+tt (0.95 V)           1.0853  1.0643  27.5 %        26.0 %
+slow_cold (0.85 V)    1.0877  1.0646  about 22 %    about 21.5 %
+fast_hot (0.95 V)     1.0852  1.0666  27.5 %        26.2 %
+====================  ======  ======  ============  ============
+
+Note that at 0.85 V the macro enables at about 22 % light, where it charges
+storage, so the drain rows at 25 % light and 0.85 V do not read the Dim state.
+
 4 Controller and start-up
 =========================
 
-The following table gives the controller's state durations and power
-(controller bench in the sign-off run of `.ci/run` on a clean clone,
+The following table gives the controller's state durations (controller
+bench in the sign-off run of `.ci/run` on a clean clone of commit 0331aed,
 schematic, phases loaded with the slices' input gates). The delays are
 current-starved cells on ID1 to ID4.
 
 =======================  ===========  ===========  ===========
 Figure                   tt           slow_cold    fast_hot
 =======================  ===========  ===========  ===========
-S1 / S3 (ns)             146.3/145.3  134.6/126.6  130.6/130.3
-S2 / S4 (ns)             41.5/41.9    44.6/42.6    35.3/35.6
-highest rate (MHz)       2.52         2.40         2.88
-power at that rate (uW)  7.11         4.17         10.27
-timeouts (us)            0.54, 2.61   0.49, 2.23   0.47, 2.34
-least dead time (ns)     4.7          14.6         3.0
+S1 (ns)                  147.7        135.5        143.0
+S2 (ns)                  41.1         44.3         35.3
+highest rate (MHz)       2.51         2.40         2.70
+S1 with DIM (ns)         1235         801          1147
+rate with DIM (MHz)      0.39         0.57         0.42
+least dead time (ns)     4.69         14.5         2.98
 =======================  ===========  ===========  ===========
 
 The following table gives the start-up block's figures (startup bench in the
@@ -147,22 +213,23 @@ backup well forward bias (V)        0.08   0.20       0.13
 =========
 
 The replica bench drives the replica from phase sources with two slices as
-its VLOC load. The following table gives its figures (replica bench run with
-`signoff sim` at each corner, cell at 0.403 V; limit case with the cell open
-at 0.652 V through 40 ohm and the main stage idle).
+its VLOC load. The following table gives its figures with the bottom-plate
+share (replica bench run with `signoff sim` at each corner, cell at 0.403 V,
+the slice sheet of the previous landing with its well diodes as the load).
+The limit case with the cell open was not run again.
 
 ==========================  =====  =========  ========
 Figure                      tt     slow_cold  fast_hot
 ==========================  =====  =========  ========
-VLOC running (V)            1.087  1.069      1.076
-replica input power (uW)    36.6   34.2       40.2
-VLOC maximum, limit (V)     1.786  1.757      1.775
-VLOC rise time, limit (us)  1.53   2.09       3.36
+VLOC running (V)            1.104  1.077      1.081
+replica input power (uW)    29.9   31.6       36.8
+VLOC rise time (us)         2.14   2.96       1.13
 ==========================  =====  =========  ========
 
-The replica's input power is over the 20 uW of the power budget, because the
-slices' high-side gates draw about 20 uA from VLOC at 2 MHz, not the 13 uA of
-the plan.
+The replica's input power is still over the 20 uW of the power budget,
+because the slices' high-side gates draw about 18 uA from VLOC at 2 MHz. In
+the typ bench at tt with the extracted slice the replica branch draws
+39.1 uW.
 
 6 Simulation time
 =================
@@ -171,4 +238,44 @@ The whole macro costs about 7.1 CPU seconds per simulated microsecond at tt,
 6.9 at slow_cold and 5.1 at fast_hot while it switches at full light. These
 are the wall times of the typ bench's one-thread runs in the sign-off run over
 their 40 us, with the operating point included. A cold start, which idles for
-its first microseconds, costs 4.4, 4.9 and 3.8 s per us.
+its first microseconds, costs 4.4, 4.9 and 3.8 s per us. These figures come from the
+first landing's sign-off run on the slice sheet. With the drawn slice's
+finger-merged extraction the typ bench costs about 10 to 11 s per us at tt.
+
+7 Range crossings
+=================
+
+The crossings of benches/crossings.toml add fast and hot at 0.85 V
+(fast_hot_low), the passives at the opposite corner to the transistors
+(slow_cold_low_rc, fast_hot_high_rc), slow and hot (slow_hot) and fast and
+cold (fast_cold). They were run with `signoff sim` on a configuration that
+includes benches/crossings.toml, for the capacitor unit and the replica only.
+The replica's runs used the replica with its bottom-plate share and the slice
+sheet of the first landing (with its well diodes) as its VLOC load. The
+following table gives the capacitor unit (capunit bench, density in fF/um2
+and bottom-plate ratio at 0.4 V, accumulation time constant).
+
+================  =======  =======  ========
+Corner            Density  Ratio    tau (ns)
+================  =======  =======  ========
+fast_hot_low      6.94     1.39 %   1.78
+slow_cold_low_rc  7.24     1.20 %   1.81
+fast_hot_high_rc  6.94     1.39 %   1.78
+slow_hot          7.01     1.38 %   1.78
+fast_cold         7.19     1.21 %   1.80
+================  =======  =======  ========
+
+The following table gives the replica (replica bench, cell at 0.403 V).
+
+================  ================  ==========  ==============  ===================
+Corner            VLOC running (V)  Input (uW)  Rise time (us)  Least boot lift (V)
+================  ================  ==========  ==============  ===================
+fast_hot_low      1.069             35.7        1.65            0.813
+slow_cold_low_rc  1.075             31.6        2.41            0.822
+fast_hot_high_rc  1.082             36.8        1.66            0.917
+slow_hot          1.071             32.6        2.46            0.827
+fast_cold         1.096             33.1        1.63            0.916
+================  ================  ==========  ==============  ===================
+
+Nothing breaks at these crossings in the two blocks. The other blocks'
+shortest benches have not been run at them, which stands in the open items.

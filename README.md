@@ -46,60 +46,62 @@ raising or throttling its switching rate.
 
 The following table gives the figures of the specification's rows, from the
 sign-off run `signoff run signoff/roltrip.toml` inside `.ci/run` on a clean
-clone, on the schematic (every block as transistors, junction areas and
-estimated wire loads; the drawn slice is not simulated yet). Each figure is the worst over the three corners (tt,
-slow_cold, fast_hot) and the conditions of its row, unless the row names one
-corner.
+clone of commit 0331aed. Every whole-macro bench simulates the drawn slice
+from its finger-merged extraction, and every other block as transistors from
+its sheet. Each figure is the worst over the three corners (tt, slow_cold,
+fast_hot) and the conditions of its row, unless the row names one corner.
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| efficiency_typ | at least 60 % | 65.4 % | tt | typ bench, schematic |
-| efficiency | at least 50 % | 64.5 % | slow_cold | typ bench, schematic |
-| efficiency_extracted (stretch) | at least 66 % | 65.4 % on the schematic, not extracted | tt | typ bench, schematic |
-| cell_power_full | at least 90 % | 92.9 % | slow_cold, skew +3, 0.85 V | step bench, schematic |
-| cell_power_dim | at least 90 % | 99.0 % | fast_hot, skew +3, 0.95 V | step bench, schematic |
-| cold_start | at most 100 us | 22.9 us | slow_cold | coldstart bench, schematic |
-| cold_start_dim (stretch) | at most 100 us | 30.3 us | slow_cold | coldstart bench, schematic |
-| bias_startup | at most 20 us | 3.07 us | slow_cold | coldstart bench, schematic |
-| bias_stability | at most 0.8 | 0.49 at slow_cold; no value at tt and fast_hot, unmet | tt, fast_hot | bias bench, schematic |
-| wake | at most 50 us | 11.3 us | slow_cold, 30 % light | wake bench, schematic |
-| drain_dark | at most 5 uA | 3.24 uA | fast_hot | drain bench, schematic |
-| drain_pd | at most 5 uA | 4.08 uA | fast_hot | drain bench, schematic |
-| control_power | at most 70 uW | 67.1 uW | tt | typ bench, schematic |
+| efficiency_typ | at least 60 % | 61.3 % | tt | typ bench, extracted slice |
+| efficiency | at least 50 % | 59.3 % | fast_hot | typ bench, extracted slice |
+| efficiency_extracted (stretch) | at least 66 % | 61.3 %, unmet | tt | typ bench, extracted slice |
+| cell_power_full | at least 90 % | 95.5 % | tt, skew +3, 0.85 V | step bench, extracted slice |
+| cell_power_dim | at least 90 % | 99.1 % | fast_hot, skew +3, 0.85 V | step bench, extracted slice |
+| cold_start | at most 100 us | 35.8 us | slow_cold | coldstart bench, extracted slice |
+| cold_start_dim (stretch) | at most 100 us | 45.8 us | slow_cold | coldstart bench, extracted slice |
+| bias_startup | at most 20 us | 3.79 us | slow_cold | coldstart bench, extracted slice |
+| bias_stability | at most 0.8 | 0.495 | slow_cold | bias bench, schematic |
+| wake | at most 50 us | 17.2 us | slow_cold, full light | wake bench, extracted slice |
+| drain_dark | at most 5 uA | 3.30 uA | fast_hot | drain bench, extracted slice |
+| drain_pd | at most 5 uA | 3.58 uA | fast_hot | drain bench, extracted slice |
+| control_power | at most 70 uW | 65.6 uW | tt | typ bench, extracted slice |
 | model_agreement | at most 3 points | not measured, the model is not written yet | | |
 
 The step rows run at a skew of three times CM's whole input-referred sigma
-applied at its input pair, together with three sigma of the sense and pilot
-divider ratios. The sigma in the step bench is 4.9 mV, from an earlier
-fixed-seed run over 29 samples; the sign-off run's 30 samples give 5.5 mV,
-so the skew is about 11 % short of it, which stands in the open items.
+(1.342 mV, from the offset bench's 30 fixed-seed samples at tt in the same
+run) applied at its input pair, together with three sigma of the sense and
+pilot divider ratios.
 
 The project holds its own rows beside these. The following table gives them
-from the same run.
+from the same run, and charge_reuse from the run of signoff/pwr_slice.toml.
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| charge_reuse, bottom-plate loss shared over not shared | at most 0.6 | 0.547 | tt | slice bench, schematic |
-| drain_dim, light 0.1 to 0.25 | at most 5 uA | 17.6 uA, unmet (3.90 uA at 0.1 and 0.15) | tt, 0.25 | drain bench, schematic |
-| eff_dim, efficiency after the step to 30 % light | at least 55 % | 34.4 %, unmet | fast_hot, skew -3, 0.95 V | step bench, schematic |
-| cmp_offset, CM at 3 sigma | at most 6 mV | 16.5 mV, unmet | tt | offset bench, schematic |
-| vloc_limit_cold | at most 1.8 V | 1.657 V | slow_cold | coldstart bench, schematic |
-| vloc_limit_wake | at most 1.8 V | 1.762 V | tt, full light | wake bench, schematic |
-| vloc_limit_typ | at most 1.8 V | 1.839 V, unmet | slow_cold | typ bench, schematic |
+| charge_reuse, bottom-plate loss shared over not shared | at most 0.6 | 0.558 | slow_cold | slice bench, extracted slice |
+| drain_dim, light 0.1 to 0.25 | at most 5 uA | 4.65 uA | fast_hot, 0.2 | drain bench, extracted slice |
+| eff_dim, efficiency after the step to 30 % light | at least 55 % | 48.1 %, unmet | slow_cold, skew -3, 0.85 V | step bench, extracted slice |
+| cmp_offset, CM at 3 sigma | at most 6 mV | 4.12 mV | tt | offset bench, schematic |
+| vloc_limit_typ | at most 1.8 V | 1.751 V | slow_cold | typ bench, extracted slice |
+| vloc_limit_cold | at most 1.8 V | 1.728 V | slow_cold | coldstart bench, extracted slice |
+| vloc_limit_wake | at most 1.8 V | 1.729 V | slow_cold, full light | wake bench, extracted slice |
 | check_delay, 95 % check through its dividers | at most 60 ns | 54.4 ns | slow_cold | cmp bench, schematic |
-| dead_time | at least 2 ns | 3.03 ns | fast_hot | controller bench, schematic |
-| backup_well, forward bias | at most 0.3 V | 0.195 V | slow_cold | startup bench, schematic |
+| dead_time | at least 2 ns | 2.98 ns | fast_hot | controller bench, schematic |
+| backup_well, forward bias | at most 0.3 V | 0.199 V | slow_cold | startup bench, schematic |
 
-At tt and full light the typ bench shows a mean cell voltage of 415 mV (the
-maximum-power point is at 403 mV), 49 mV of ripple, a switching rate of
-1.97 MHz and VLOC at 1.11 V. At fast_hot the 95 % checks still time out
-often (0.82 MHz, 124 mV of ripple). The control power at tt splits into
-40.2 uW for the replica (its whole input, including the high-side gates it
-drives), 14.0 uW for the five comparators, 7.7 uW for the controller,
-2.4 uW for the bias, 2.4 uW for the sense dividers and 0.4 uW for the
-start-up block. The bias start is read on the bias line of CE, the
-comparator that is enabled together with the bias. Further block figures are
-in doc/measurements.rst.
+The drawn slice passes its own sign-off (SIGNOFF PASS: DRC with zero errors
+in KLayout and Magic, LVS match, charge_reuse, and the planted layout fault
+caught by LVS). At tt and full light the typ bench shows a mean cell voltage
+of 415 mV (the maximum-power point is at 403 mV), 51 mV of ripple, a
+switching rate of 1.95 MHz and VLOC at 1.11 V. At fast_hot it runs at
+2.29 MHz with 49.5 mV of ripple. The control power at tt splits into 39.1 uW
+for the replica (its whole input, including the high-side gates it drives),
+13.4 uW for the comparators, 8.1 uW for the controller, 2.6 uW for the bias,
+2.0 uW for the sense dividers and 0.3 uW for the start-up block. The drawn
+slice costs about 4 points of efficiency against its sheet with well diodes
+(65.4 % at tt), mostly in the bottom plates' wells. The bias start is read on
+the enable comparator's trickle line. Further block figures are in
+doc/measurements.rst.
 
 ## Set-up
 
@@ -116,9 +118,10 @@ under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, and
 signoff/roltrip.toml` runs every bench at the tt, slow_cold and fast_hot
 corners and judges every row; its last line is the verdict, and only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-signoff/pending, which CI prints. The macro is at SIGNOFF OPEN: the
-real-number model and the datasheet are not built, the drawn slice is not yet
-simulated in the whole-macro benches, and the rows listed there are unmet.
+signoff/pending, which CI prints. `signoff run signoff/pwr_slice.toml` signs
+off the drawn slice alone (DRC, LVS, its row and its planted fault). The
+macro is at SIGNOFF OPEN: the real-number model and the datasheet are not
+built, and the rows listed there are unmet.
 
 ## Make targets
 
@@ -149,19 +152,19 @@ simulated in the whole-macro benches, and the rows listed there are unmet.
 ## Simulation time
 
 Every row runs at every corner on every landing, so simulation time is a
-design budget. Each run is one ngspice thread. The whole macro costs about
-7 to 8 CPU seconds per simulated microsecond at tt while it switches at full
-light (typ bench), and about 9.8 s per us with the drawn slice's
-finger-merged extraction in place of its schematic (typ bench at tt, in a
-configuration outside signoff/). Magic's DRC of the drawn slice takes about
-23 minutes and its extraction about 14, which is why the drawn slice's own
-configuration is not in CI yet.
+design budget. Each run is one ngspice thread. The whole macro costs about 10
+to 11 CPU seconds per simulated microsecond at tt while it switches at full
+light with the drawn slice's finger-merged extraction (typ bench), against
+7 to 8 s on the sheet.
 
-On a clean clone of this landing's last design commit with an empty HOME,
-`.ci/run` took 2313 s of wall time (280 CPU minutes) on an 8-core machine,
-of which the spec check took 2134 s and the planted fault 63 s, and ended in
-SIGNOFF OPEN. The step bench's twelve runs of 85 us and the cold start's six
-of 110 us take most of it.
+On a clean clone of commit 0331aed with an empty HOME, `.ci/run` took 5028 s
+of wall time (555 CPU minutes) on an 8-core machine. The two sign-off runs
+go side by side. The slice's own run took DRC 1682 s, extraction 873 s, LVS
+924 s and its planted fault 1330 s, and ended in SIGNOFF PASS. The macro's run
+must extract the slice before its whole-macro benches start, so its spec
+check took 4799 s, of which the step bench's twelve runs of 95 us take most;
+its planted fault took 111 s, and it ended in SIGNOFF OPEN. That is past the
+45 minutes of the budget, which stands in the open items.
 
 ## History
 
@@ -181,9 +184,15 @@ The second landing answers the review of the first circuit (R3-1 to R3-12).
 The controller's delay cells are current-starved from ID1 to ID4, every
 power switch is drawn in fingers of 10 um or less, the typ measurement
 refuses a window whose halves disagree, and the step rows run at the
-comparator's measured offset. The slice is drawn in Magic from the kit's
-generators and passes DRC, but it is not yet simulated in the whole-macro
-benches. A reworked comparator and bias and a tracking comparator of its own
-were built and not kept, because they broke tracking at slow_cold or were
-shown at one corner only. What is open stands in signoff/pending, which CI
+comparator's measured offset.
+
+The third landing simulates the drawn slice in every whole-macro bench, from
+its finger-merged extraction, and signs the slice off on its own (DRC, LVS,
+its bottom-plate row and a planted layout fault in signoff/pwr_slice.toml).
+CM became a cell of its own with a larger pair and mirror and a headroom flag
+that slows the rate at dim light, Dim runs only the light detect and an
+enable comparator from a trickle bias, and the replica shares its bottom
+plates between its halves. A reworked comparator and bias, a VLOC limit on a
+pilot tap, a two-step gate drive and centred 95 % checks were built and not
+kept (doc/failures.rst). What is open stands in signoff/pending, which CI
 prints.
