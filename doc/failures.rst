@@ -474,6 +474,16 @@ fallback leaves VR (30 pF) at 0.141 V instead of 0.166 V, so the run at 25 %
 light reads a Dim current (0.54 uA), although at 0.85 V storage the macro
 enables there by design and charges storage. Open.
 
+4.8 Step window before the wake had ended
+-----------------------------------------
+
+With the trickle bias the macro wakes in about 16 us at slow_cold, so the
+step bench's full-light window (12 to 25 us) held the start, and
+cell_power_full read 70.6 and 73.6 % at slow_cold, 0.85 V, skew +3 and -3
+(step bench, extracted slice). Fix: the step moves to 35 us and the window
+to 22 to 35 us, with the same lengths of both windows. The same runs then
+read 97.7 and 98.1 %.
+
 5 Drawn slice
 =============
 

@@ -146,7 +146,7 @@ The bias block holds two self-biased cores. The first core runs while ENC is
 high and feeds IB1 to IB5 and ID1 to ID4. In Dim a trickle core of about
 0.1 uA feeds only the enable comparator's line. The bias bench cuts both
 loops and runs .ac at the operating point. The following table gives its
-figures (bias bench, `signoff sim` at each corner).
+figures (bias bench, `signoff sim` at each corner, schematic).
 
 ====================================  =====  =========  ========
 Figure                                tt     slow_cold  fast_hot
@@ -164,7 +164,7 @@ bias draw in Dim (uA)                 0.27   0.19       0.38
 The enable comparator CE compares VR with a tap of VSTOR, so its threshold is
 a ratio of pilot voltage to storage voltage. The following table gives it as
 that ratio (1.86 Vpilot/VSTOR) and as a fraction of full light from the pilot
-model (sense bench, `signoff sim` at each corner).
+model (sense bench, `signoff sim` at each corner, schematic).
 
 ====================  ======  ======  ============  ============
 Corner (storage)      On      Off     On, light     Off, light
@@ -249,7 +249,8 @@ The crossings of benches/crossings.toml add fast and hot at 0.85 V
 (fast_hot_low), the passives at the opposite corner to the transistors
 (slow_cold_low_rc, fast_hot_high_rc), slow and hot (slow_hot) and fast and
 cold (fast_cold). They were run with `signoff sim` on a configuration that
-includes benches/crossings.toml, for the capacitor unit and the replica only.
+includes benches/crossings.toml, for the capacitor unit and the replica only
+(schematic).
 The replica's runs used the replica with its bottom-plate share and the slice
 sheet of the first landing (with its well diodes) as its VLOC load. The
 following table gives the capacitor unit (capunit bench, density in fF/um2
