@@ -22,15 +22,16 @@ Rben   ben_s ben 1k
 Cben   ben 0 10f
 
 * ------------------------------------------------------------ stimulus
-* 0 to 0.5 us reset, free run to 5 us, CA low to 10 us, CM low to
-* 21 us, RUN low with CA and CB low to 27 us, reset from 27 us, free
-* run with DIM high from 28.5 us
-Vrstn  rstn_s 0 pwl(0 0 0.5u 0 0.503u {vdd} 27u {vdd} 27.003u 0 28.5u 0 28.503u {vdd})
-Vrun   run_s  0 pwl(0 {vdd} 21u {vdd} 21.003u 0 27.5u 0 27.503u {vdd})
-Vcm    cm_s   0 pwl(0 {vdd} 10u {vdd} 10.003u 0 21u 0 21.003u {vdd})
-Vca    ca_s   0 pwl(0 {vdd} 5u {vdd} 5.003u 0 10u 0 10.003u {vdd} 21u {vdd} 21.003u 0 27.5u 0 27.503u {vdd})
-Vcb    cb_s   0 pwl(0 {vdd} 21u {vdd} 21.003u 0 27.5u 0 27.503u {vdd})
-Vdim   dim_s  0 pwl(0 0 27.5u 0 27.503u {vdd})
+* Reset is held to 10.5 us, because in the macro RSTN follows the bias's
+* OK, which takes up to about 7 us at slow_cold. Then free run to 15 us,
+* CA low to 20 us, CM low to 31 us, RUN low with CA and CB low to 37 us,
+* reset from 37 us, free run with DIM high from 38.5 us
+Vrstn  rstn_s 0 pwl(0 0 10.5u 0 10.503u {vdd} 37u {vdd} 37.003u 0 38.5u 0 38.503u {vdd})
+Vrun   run_s  0 pwl(0 {vdd} 31u {vdd} 31.003u 0 37.5u 0 37.503u {vdd})
+Vcm    cm_s   0 pwl(0 {vdd} 20u {vdd} 20.003u 0 31u 0 31.003u {vdd})
+Vca    ca_s   0 pwl(0 {vdd} 15u {vdd} 15.003u 0 20u 0 20.003u {vdd} 31u {vdd} 31.003u 0 37.5u 0 37.503u {vdd})
+Vcb    cb_s   0 pwl(0 {vdd} 31u {vdd} 31.003u 0 37.5u 0 37.503u {vdd})
+Vdim   dim_s  0 pwl(0 0 37.5u 0 37.503u {vdd})
 Rrstn  rstn_s rstn 1k
 Rrun   run_s  run  1k
 Rcm    cm_s   cm   1k
@@ -73,7 +74,7 @@ Cw2    p2 0 {cwire}
 Cw3    p3 0 {cwire}
 .param cwire = 250f
 
-.tran 1n 40u
+.tran 1n 50u
 .save v(p1) v(p2) v(p3) v(stor) i(Vstor)
 
 .control
@@ -104,9 +105,9 @@ echo "t_s4_ns = $&t_s4_ns"
 echo "f_max_mhz = $&f_max_mhz"
 
 * ------------------------------------------------------------ DIM high
-meas tran u1r when v(p1)=$&vh rise=2 td=28.5u
+meas tran u1r when v(p1)=$&vh rise=2 td=38.5u
 meas tran u1f when v(p1)=$&vh fall=1 td=$&u1r
-meas tran u1n when v(p1)=$&vh rise=3 td=28.5u
+meas tran u1n when v(p1)=$&vh rise=3 td=38.5u
 let t_s1_dim_ns = (u1f - u1r) * 1e9
 let f_dim_mhz = 1e-6 / (u1n - u1r)
 echo "t_s1_dim_ns = $&t_s1_dim_ns"
@@ -119,30 +120,30 @@ let p_ctl_uw = -i_run * vd * 1e6
 echo "p_ctl_uw = $&p_ctl_uw"
 
 * ------------------------------------------------------------ timeouts
-meas tran ta_r when v(p1)=$&vh rise=1 td=6u
+meas tran ta_r when v(p1)=$&vh rise=1 td=16u
 meas tran ta_f when v(p1)=$&vh fall=1 td=$&ta_r
 let t_timeout95_us = (ta_f - ta_r) * 1e6
 echo "t_timeout95_us = $&t_timeout95_us"
 
-meas tran tm_r when v(p1)=$&vh rise=1 td=11u
+meas tran tm_r when v(p1)=$&vh rise=1 td=21u
 meas tran tm_f when v(p1)=$&vh fall=1 td=$&tm_r
 let t_timeout_cm_us = (tm_f - tm_r) * 1e6
 echo "t_timeout_cm_us = $&t_timeout_cm_us"
 
 * ------------------------------------------------------------ RUN low
 * CA and CB are low, so a full rate shows that they are ignored
-meas tran tr_a when v(p1)=$&vh rise=2 td=22u
-meas tran tr_b when v(p1)=$&vh rise=4 td=22u
+meas tran tr_a when v(p1)=$&vh rise=2 td=32u
+meas tran tr_b when v(p1)=$&vh rise=4 td=32u
 let f_run_low_mhz = 2e-6 / (tr_b - tr_a)
 echo "f_run_low_mhz = $&f_run_low_mhz"
 
 * ------------------------------------------------------------ dead time
-* Gap from one phase below 10 % to the next above 10 %, in a free-run
-* cycle, a timeout cycle, a RUN-low cycle and a DIM cycle (negative is
-* overlap)
+* Gap from one phase below 10 % to the next above 10 %, in the first
+* cycle after reset, a timeout cycle, a RUN-low cycle and the first DIM
+* cycle after reset (negative is overlap)
 let dead = 1
-foreach from 0.9u 11u 22u 28.6u
-  meas tran e1r when v(p1)=$&vh rise=2 td=$from
+foreach from 10.5u 21u 32u 38.5u
+  meas tran e1r when v(p1)=$&vh rise=1 td=$from
   meas tran e1f when v(p1)=$&vh fall=1 td=$&e1r
   meas tran e2r when v(p2)=$&vh rise=1 td=$&e1r
   meas tran e2f when v(p2)=$&vh fall=1 td=$&e2r
@@ -162,12 +163,12 @@ let dead_min_ns = dead * 1e9
 echo "dead_min_ns = $&dead_min_ns"
 
 * ------------------------------------------------------------ reset
-meas tran pk1a max v(p1) from=0.05u to=0.5u
-meas tran pk2a max v(p2) from=0.05u to=0.5u
-meas tran pk3a max v(p3) from=0.05u to=0.5u
-meas tran pk1b max v(p1) from=27.1u to=28u
-meas tran pk2b max v(p2) from=27.1u to=28u
-meas tran pk3b max v(p3) from=27.1u to=28u
+meas tran pk1a max v(p1) from=0.05u to=10.5u
+meas tran pk2a max v(p2) from=0.05u to=10.5u
+meas tran pk3a max v(p3) from=0.05u to=10.5u
+meas tran pk1b max v(p1) from=37.1u to=38u
+meas tran pk2b max v(p2) from=37.1u to=38u
+meas tran pk3b max v(p3) from=37.1u to=38u
 meas tran first1 when v(p1)=$&vh rise=1
 meas tran first2 when v(p2)=$&vh rise=1
 let worst = max(max(pk1a, pk2a), max(pk3a, max(pk1b, max(pk2b, pk3b))))

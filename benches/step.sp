@@ -4,7 +4,7 @@ step -- whole macro through a step from full to 30 % light
 * ------------------------------------------------------------------
 
 .param skew     = 0
-.param sigma_cm = 1.342m
+.param sigma_cm = 1.582m
 .param tstep    = 35u
 .param dim      = 0.3
 .param tfree    = 0.2u
@@ -39,7 +39,7 @@ option klu
 * CM's whole input-referred offset and the VR and VS divider ratios move by
 * skew sigma, each in the direction that raises the tracked cell voltage for
 * positive skew. The offset sigma is CM's whole input-referred sigma from the
-* offset bench's fixed-seed run at tt (1.342 mV over 30 samples), applied at
+* offset bench's fixed-seed run at tt (1.582 mV over 30 samples), applied at
 * the input pair of cmp_track.
 op
 let nsig = v(skewnode)
@@ -82,7 +82,7 @@ alter @r.xtop.xsen.xrs11.rbody[resistance] = r0*scale_vs
 let r0 = @r.xtop.xsen.xrs12.rbody[resistance]
 alter @r.xtop.xsen.xrs12.rbody[resistance] = r0*scale_vs
 
-save v(cellnode) i(vicell) v(storsrc) i(vstor) v(xtop.p1) v(xtop.vloc)
+save v(lightnode) v(cellnode) i(vicell) v(storsrc) i(vstor) v(xtop.p1) v(xtop.vloc)
 tran 1n $&tstop 0 2n
 
 let vcell = v(cellnode)
@@ -91,9 +91,10 @@ let vsrc  = v(storsrc)
 let istor = i(vstor)
 let p1    = v(xtop.p1)
 let vloc  = v(xtop.vloc)
+let light = v(lightnode)
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-wrdata wave.txt vcell icell vsrc istor p1 vloc
+wrdata wave.txt vcell icell vsrc istor p1 vloc light
 .endc
 .end

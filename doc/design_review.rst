@@ -135,8 +135,8 @@ run exists but does not pass yet, and the item stands in the open-item list.
        the load mirror.
      - serious
      - CM is a cell of its own, cmp_track (input pair 160/3, mirror
-       32/2.6). Its sample run gives 1.342 mV one sigma, 4.12 mV at 3
-       sigma, and the step bench's skew is that sigma at its input pair
+       32/2.6). Its sample run gives 1.582 mV one sigma, 5.06 mV at 3
+       sigma with the mean, and the step bench's skew is that sigma at its input pair
        plus the divider ratios.
      - offset bench, own row cmp_offset (30 fixed-seed samples, tt);
        step bench's skew, rows cell_power_full and cell_power_dim.

@@ -420,6 +420,36 @@ from 20.5 to 19.3 uA (replica bench, tt). Cause: most of those gates' charge
 is inversion charge above VCELL plus a threshold, out of the follower's
 reach. Not kept.
 
+3.16 Headroom flag at 0.85 V storage
+------------------------------------
+
+After the step to 30 % light with storage at 0.85 V, eff_dim reads 48.1 % at
+slow_cold and skew -3 (step bench, extracted slice, CI run on commit 0331aed).
+There every P1 lasts 478 ns, about the 95 % timeout (493 ns in the
+controller bench), with no wait between cycles, so the macro cycles at
+0.9 MHz, against 0.45 MHz and 61.5 % at skew +3. DIM stays low, because it compares VR with a fixed fraction of
+VSTOR. The pilot model gives 0.571 V at 30 % light and 0.652 V at full light,
+so VR is 0.177 and 0.202 V. DIM must be high at 30 % light with 0.85 V
+storage (a fraction above 0.208) and low at full light with 0.95 V storage
+(a fraction below 0.213). That window of 2.2 % is narrower than the flag's
+own spread (0.1937 to 0.1964 over the corners, 1.9 mV one sigma), so no
+fraction of VSTOR serves both. The row needs the rate to be bounded by the
+tracking decision itself, which the controller does not do yet. Open.
+
+3.17 Enable comparator at nine times its area, not kept
+------------------------------------------------------
+
+CE's sample run gives 3.32 mV one sigma (offset bench, 30 samples at tt), so
+a part about 1.5 sigma high would not enable at 30 % light with storage at
+0.95 V. Each pair device and each mirror device was made three devices in
+series of nine times the area at the same W/L (288 um2 a side). The on
+ratio moved from 1.085 to 1.088 at tt in the sense bench's ramp, but ENC
+then rose 9.6 us after the VE step at slow_cold instead of about 3.5 us, and
+the start-up bench's sequence check failed there, because the trickle line
+now charges about 4.6 pF of mirror gates. Not kept. A larger pair with a
+smaller mirror, or more current on CE's line within the Dim budget, is the
+next step. Open.
+
 4 Scripts and benches
 =====================
 
@@ -483,6 +513,55 @@ cell_power_full read 70.6 and 73.6 % at slow_cold, 0.85 V, skew +3 and -3
 (step bench, extracted slice). Fix: the step moves to 35 us and the window
 to 22 to 35 us, with the same lengths of both windows. The same runs then
 read 97.7 and 98.1 %.
+
+4.9 Signed storage current in the drain bench
+---------------------------------------------
+
+In the CI run on commit 0331aed on another machine, signoff refused drain_dim
+with i_stor_ua at -118.88 uA, a figure that meets its limit by its sign alone.
+At 25 % light and 0.85 V storage the macro enables by design, and from the
+transient-fallback operating point it had started and was charging storage,
+while the same runs here read it still starting (0.42 to 1.05 uA). Fix: the
+drain bench declares its storage current signed (negative where the macro
+charges storage), and drain_dim runs at both storage voltages, so 25 % light
+reads the Dim state at 0.95 V at every corner.
+
+4.10 Time step of the whole-macro benches
+-----------------------------------------
+
+To shorten CI, the typ bench at tt ran with larger limits on the time step.
+With a 10 ns or 25 ns cap (against 2 ns) the main stage never cycled: the
+replica lifted VLOC to 1.38 V within 5 us and the controller did not leave
+its start. The cause is not found, so the 2 ns cap stays. Looser tolerances
+(vntol 10 uV, abstol 10 pA) gave 555 s against 618 s for the same run and
+61.43 against 61.42 % efficiency, too little gain to take. Gear integration
+ran slower than the trapezoidal rule and was stopped.
+
+4.11 Controller bench released reset before the bias was ready
+----------------------------------------------------------------
+
+The controller bench released RSTN 0.5 us after enabling its bias, before
+OK at every corner (OK takes 1.3 to 6.7 us). Where the delay cell D2 had
+not yet set its output, a P2 pulse left before P1, so the bench's reset
+check failed at tt, slow_hot and fast_cold, and its P2 count shifted by one
+cycle, which made the S2 figure read the S4 state of the cycle before (the
+range crossings found it). Fix: the bench holds reset to 10.5 us, after OK,
+as the start-up block does in the macro, and the dead-time search now
+includes the first cycle after each reset. The reset check then passes at
+tt, slow_cold and fast_hot.
+
+4.12 Offset bench on a stale operating point and before the bias
+-----------------------------------------------------------------
+
+The offset bench took its levels from a VE divider that no longer exists,
+so CM sat at 0.146 V instead of the 0.18 to 0.20 V of VR in use, and it
+swept from 4 us, before the bias was ready at the slow corners (CM
+hysteresis of 8.1 mV at slow_cold_low_rc). Fix: the bench wires the start-up
+block as in the macro, takes every level from the sense block's ratios with
+VR at its full-light level, and sweeps from 20 us. CM's sample sigma rose
+from 1.342 to 1.582 mV, and the step bench's skew follows it. With a 12 mV
+margin one sample of 30 found no rising CE trip, because CE's spread is
+3.3 mV one sigma; the CE sweep runs 20 mV beyond each tap level.
 
 5 Drawn slice
 =============
@@ -573,3 +652,19 @@ about 5,300 um2 and 61.5 mm of perimeter (about 8 pF at 0.2 V) on BA, BB and
 B2B. Cause: the kit's extraction rules put n-tap and n-diffusion in one
 resistance class, and ext2spice puts a node's whole diffusion on one device.
 Not corrected, so the extraction stays conservative.
+
+5.10 Contacts of the capacitor units
+------------------------------------
+
+The kit's generators contact every row in full, so the drawn slice held 3.0
+million shapes (via3 cuts over the MIM plates, contacts in the capacitor
+units) and its DRC took 1682 s in CI. A first cut contacted a quarter of the
+capacitor units' source, drain and gate rows and a fifth of their rings, and
+took the shapes to 0.8 million and DRC to 197 s, but Magic found 2205
+violations of LU.3, because the rings' long sides no longer held a contacted
+n-tap within 15 um of every p-diffusion. Fix: the long sides stay contacted
+in full, and so do the source and drain rows, whose local interconnect would
+otherwise add about 0.15 ohm to each flying capacitor (a hand estimate from
+12 ohm per square of li), which a capacitance-only extraction does not show. Only the gate heads (a quarter),
+the rings' short sides (a fifth) and the MIM plates (a 5 um strip) are cut
+back, which gives 1.5 million shapes and DRC in 976 s.

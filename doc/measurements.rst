@@ -90,6 +90,16 @@ The metal1 straps add about 2 to 20 ps, so every gate settles within about
 30 ps, against a dead time of 3 ns and a share phase of 30 to 43 ns. The
 slice bench at tt moved from 300.5 to 301.5 ohm with the fingers (schematic).
 
+The capacitor units contact a quarter of each gate head and a fifth of their
+rings' short sides, and each MIM plate is contacted along a 5 um strip. The
+source and drain rows stay fully contacted, because they carry the plate
+charge along the finger. This took the drawn slice from 3.0 million shapes to
+1.5 million. The slice's own sign-off (`signoff run signoff/pwr_slice.toml`,
+with other runs sharing the machine) then took 976 s for DRC, 575 s for the
+extraction and 592 s for LVS, against 1682, 873 and 924 s in the CI run on
+commit 0331aed, and charge_reuse stayed at 0.558 at slow_cold (0.494 at tt,
+0.488 at fast_hot, extracted slice).
+
 3 Comparator
 ============
 
@@ -121,19 +131,23 @@ open item.
 CM is a cell of its own, cmp_track, with an input pair of 160/3 and a mirror
 of 32/2.6 on the same bias line IB1, and a second comparator that raises DIM
 when VR falls below 0.194 of VSTOR. The following table gives its figures
-(offset bench with 30 fixed-seed samples at tt, and a DIM trip bench of 30
-samples outside signoff/, schematic).
+(offset bench with 30 fixed-seed samples at tt with CM at the full-light
+level of VR, 0.202 V, and a DIM trip bench of 30 samples outside signoff/,
+schematic).
 
 =======================================  =========  ===========  ==========
 Figure                                   tt         slow_cold    fast_hot
 =======================================  =========  ===========  ==========
-CM offset, one sigma (mV)                1.342
-CM offset, 3 sigma about the mean (mV)   4.12
+CM offset, one sigma (mV)                1.582
+CM offset, mean (mV)                     0.31
+CM offset, mean plus 3 sigma (mV)        5.06
+CE offset, one sigma (mV)                3.32
+CE offset, mean plus 3 sigma (mV)        10.2
 DIM trip, fraction of VSTOR              0.1942     0.1937       0.1964
 DIM trip spread, one sigma (mV)          1.9
 =======================================  =========  ===========  ==========
 
-The step bench's skew is CM's sigma from this offset run (1.342 mV) at its
+The step bench's skew is CM's sigma from this offset run (1.582 mV) at its
 input pair, together with the sense and pilot divider ratios. DIM never rose
 at full light in the step runs (highest level 0.4 mV), and it rises 21 to
 27 us after the step to 30 % light with storage at 0.95 V. With storage at
@@ -176,24 +190,36 @@ fast_hot (0.95 V)     1.0852  1.0666  27.5 %        26.2 %
 
 Note that at 0.85 V the macro enables at about 22 % light, where it charges
 storage, so the drain rows at 25 % light and 0.85 V do not read the Dim state.
+The drain bench prints the storage current signed, negative where the macro
+charges storage, and drain_dim runs at 0.85 and 0.95 V, so that 25 % light is
+read inside Dim at 0.95 V.
+
+The offset bench sweeps CE on its taps, as wired in the start-up block. Its
+30 fixed-seed samples at tt give 3.32 mV one sigma, so at 3 sigma the on
+ratio rises from 1.085 to about 1.15, above the 1.117 that 30 % light
+reaches with storage at 0.95 V. A part with about 1.5 sigma of CE offset
+would then not enable at 30 % light with full storage, which stands in the
+open items. The same bench shows VR lifted by 15 to 20 mV within about 1 us
+when ENC enables the comparators, and falling back over about 11 us.
 
 4 Controller and start-up
 =========================
 
 The following table gives the controller's state durations (controller
-bench in the sign-off run of `.ci/run` on a clean clone of commit 0331aed,
-schematic, phases loaded with the slices' input gates). The delays are
-current-starved cells on ID1 to ID4.
+bench, `signoff sim` at each corner, schematic, phases loaded with the slices'
+input gates). The bench releases RSTN at 10.5 us, after the bias's OK, as
+the start-up block does in the macro. The delays are current-starved cells on
+ID1 to ID4.
 
 =======================  ===========  ===========  ===========
 Figure                   tt           slow_cold    fast_hot
 =======================  ===========  ===========  ===========
-S1 (ns)                  147.7        135.5        143.0
-S2 (ns)                  41.1         44.3         35.3
-highest rate (MHz)       2.51         2.40         2.70
-S1 with DIM (ns)         1235         801          1147
+S1 (ns)                  146.4        113.0        142.5
+S2 (ns)                  41.0         38.6         35.4
+highest rate (MHz)       2.52         2.69         2.70
+S1 with DIM (ns)         1235         801          1148
 rate with DIM (MHz)      0.39         0.57         0.42
-least dead time (ns)     4.69         14.5         2.98
+least dead time (ns)     4.66         14.5         3.02
 =======================  ===========  ===========  ===========
 
 The following table gives the start-up block's figures (startup bench in the
@@ -278,5 +304,160 @@ slow_hot          1.071             32.6        2.46            0.827
 fast_cold         1.096             33.1        1.63            0.916
 ================  ================  ==========  ==============  ===================
 
-Nothing breaks at these crossings in the two blocks. The other blocks'
-shortest benches have not been run at them, which stands in the open items.
+Nothing breaks at these crossings in the two blocks.
+
+The other blocks' shortest benches were run at the same five crossings with
+`signoff sim CONFIG BENCH --corner CORNER`, where CONFIG is a scratch
+configuration outside signoff/ that holds the corners of
+benches/crossings.toml and takes the slice from its finger-merged extraction
+(build/layout/pwr_slice_merged.spice). The offset bench ran with
+`--samples 0`, so it gives the offsets without mismatch. No bench needed an
+`--at`, and the cmp_cm bench was run again with `--at vsup=0.95` at the two
+0.95 V crossings. The figures come from the blocks' sheets, and the slice's
+from its extraction.
+
+The following table gives the comparator read through the sense dividers
+(cmp bench, schematic).
+
+================  ===============  ===============  ===================  ==================
+Corner            Rise (ns)        Fall (ns)        Supply current (uA)  Current when off (nA)
+================  ===============  ===============  ===================  ==================
+fast_hot_low      20.8             31.6             5.96                 94.9
+slow_cold_low_rc  45.8             35.2             1.97                 0.02
+fast_hot_high_rc  22.0             30.8             5.07                 100.3
+slow_hot          40.2             31.4             3.39                 1.64
+fast_cold         25.9             21.4             4.87                 1.75
+================  ===============  ===============  ===================  ==================
+
+The worst delay is 45.8 ns at slow_cold_low_rc, inside the 60 ns of
+check_delay and below the 54.4 ns of slow_cold.
+
+The following table gives the comparator alone, driven from 1 kohm across
+the common-mode range (cmp_cm bench, schematic). The bench holds its own
+supply at 0.85 V, so it does not follow the corner's supply. Its two fast
+and hot rows were run from a copy of the bench that lets the delay
+measurements at 0.10 V fail. There the offset (17.9 mV) is larger than the
+bench's 10 mV step, so the output does not switch.
+
+================  ==================  ===================  ====================  ===================
+Corner            Range in 60 ns (V)  Delay at 0.2 V (ns)  Offset at 0.2 V (mV)  Largest offset (mV)
+================  ==================  ===================  ====================  ===================
+fast_hot_low      0.15-0.35           29.4                 3.09                  17.9 at 0.10 V
+slow_cold_low_rc  none                71.5                 0.72                  2.27 at 0.35 V
+fast_hot_high_rc  0.20-0.35           35.1                 2.84                  17.7 at 0.10 V
+slow_hot          0.10                63.9                 0.75                  2.81 at 0.10 V
+fast_cold         0.10-0.35           41.8                 0.58                  3.16 at 0.10 V
+================  ==================  ===================  ====================  ===================
+
+At 0.95 V, the supply of the two 0.95 V crossings, the range is 0.15 to
+0.35 V at fast_hot_high_rc (2.63 mV at 0.2 V) and 0.10 to 0.35 V at
+fast_cold (0.51 mV). At fast_hot_low the bench gives the figures of
+fast_hot, because the two corners differ only in the supply, which the bench
+does not use.
+
+The following table gives the offsets of the comparators on their sense
+taps, without mismatch (offset bench, schematic). CB is wired as CA and
+reads the same. CE's hysteresis is the step of the VE tap.
+
+================  =======  =======  =======  =======  ===============  ===============
+Corner            CM (mV)  CA (mV)  CL (mV)  CE (mV)  CM hyst. (mV)    CE hyst. (mV)
+================  =======  =======  =======  =======  ===============  ===============
+fast_hot_low      -1.19    3.74     1.40     0.76     0.71             2.43
+slow_cold_low_rc  0.28     0.70     0.51     0.38     2.95             2.18
+fast_hot_high_rc  -1.29    3.19     1.36     0.64     0.96             2.81
+slow_hot          0.12     0.78     0.81     0.31     2.45             2.34
+fast_cold         -0.04    0.58     -0.10    0.50     1.49             2.74
+================  =======  =======  =======  =======  ===============  ===============
+
+The same run gives CM at -0.06 mV (tt), 0.30 mV (slow_cold) and -1.41 mV
+(fast_hot). The offset of CM without mismatch stays within 1.5 mV at every
+corner, so it adds little to the 3-sigma figure of the tt sample run.
+
+The following table gives the sense block (sense bench, schematic).
+
+================  =====  ========  =========  ==========  ===============  ===========  ===================
+Corner            k      VE ratio  CE on      CE off      CE on, VPILOT    VS tau (us)  Divider current (uA)
+================  =====  ========  =========  ==========  ===============  ===========  ===================
+fast_hot_low      0.621  0.1804    1.0865     1.0687      0.497 V          0.30         6.06
+slow_cold_low_rc  0.621  0.1804    1.0873     1.0662      0.497 V          0.27         6.15
+fast_hot_high_rc  0.621  0.1803    1.0853     1.0659      0.554 V          0.51         4.61
+slow_hot          0.621  0.1804    1.0858     1.0647      0.496 V          0.48         4.46
+fast_cold         0.621  0.1803    1.0853     1.0650      0.554 V          0.29         5.88
+================  =====  ========  =========  ==========  ===============  ===========  ===================
+
+CE's thresholds are given as the ratio of pilot voltage to storage voltage,
+as in section 3.1, and stay within 0.2 % of those at the three corners.
+
+The following table gives the bias block (bias bench, schematic).
+
+================  ===========  ==============  =============  =========  =========  ==================  ============  ===========
+Corner            Return full  Return trickle  Trickle (us)   IB1 (uA)   ID1 (uA)   Full core (us)      OK (us)       Dim (uA)
+================  ===========  ==============  =============  =========  =========  ==================  ============  ===========
+fast_hot_low      0.456        0.445           2.21           0.338      0.671      0.97                1.40          0.36
+slow_cold_low_rc  0.508        0.507           4.70           0.223      0.442      2.00                4.36          0.27
+fast_hot_high_rc  0.432        0.420           3.49           0.274      0.543      0.34                1.97          0.29
+slow_hot          0.470        0.470           3.18           0.224      0.443      2.07                4.95          0.25
+fast_cold         0.462        0.456           2.33           0.291      0.577      0.30                1.31          0.30
+================  ===========  ==============  =============  =========  =========  ==================  ============  ===========
+
+The return ratios are the largest over frequency, the trickle line and the
+full core are the times to stay within 10 % (the full core after ENC), and
+OK is the ready flag after ENC. The largest return ratio, 0.508 at
+slow_cold_low_rc, meets the 0.8 of bias_stability.
+
+The following table gives the controller (controller bench, schematic,
+phases loaded with the slices' input gates, reset released after OK).
+
+================  ========  ========  ===========  ==============  ===========  ================  ==========
+Corner            S1 (ns)   S2 (ns)   Rate (MHz)   S1, DIM (ns)    Rate, DIM    Dead time (ns)    Power (uW)
+================  ========  ========  ===========  ==============  ===========  ================  ==========
+fast_hot_low      115.2     30.3      3.22         880             0.54         4.25              8.29
+slow_cold_low_rc  86.4      31.0      3.30         560             0.80         14.6              5.46
+fast_hot_high_rc  193.9     46.1      2.02         1578            0.31         2.91              8.40
+slow_hot          105.1     33.8      3.11         747             0.62         9.33              5.75
+fast_cold         142.6     37.6      2.65         1220            0.39         3.35              8.30
+================  ========  ========  ===========  ==============  ===========  ================  ==========
+
+The least dead time is 2.91 ns at fast_hot_high_rc and meets the 2 ns of
+dead_time. Reset leaves P1 first at every crossing. The delay cells follow
+the resistor corner through ID1 to ID4, so the highest rate spans 2.02 to
+3.30 MHz here against 2.52 to 2.70 MHz at the three corners, and the share
+state lasts up to 47.0 ns (S4 at fast_hot_high_rc).
+
+The following table gives the start-up block (startup bench, schematic).
+
+================  ===============  ==============  ======================  ================  ================  ==========
+Corner            Light (VPILOT)   Dark (uA)       Power-down (uA)         Backup (us)       Well fwd. (V)     Sequence
+================  ===============  ==============  ======================  ================  ================  ==========
+fast_hot_low      0.337 V          1.17            0.18                    0.47              0.079             correct
+slow_cold_low_rc  0.359 V          0.0001          0.07                    1.45              0.199             correct
+fast_hot_high_rc  0.355 V          1.29            0.28                    0.38              0.089             correct
+slow_hot          0.323 V          0.013           0.08                    0.96              0.079             correct
+fast_cold         0.384 V          0.036           0.20                    0.48              0.073             correct
+================  ===============  ==============  ======================  ================  ================  ==========
+
+The well's forward bias is at most 0.199 V (slow_cold_low_rc), inside the
+0.3 V of backup_well.
+
+The following table gives the slice (slice bench on the slice's
+finger-merged extraction, drawn before the contact change of section 2; the
+later extraction gives the same ratios within 0.0003).
+
+================  ==========  ==========  ========  ==============  ================  ========
+Corner            Rout (ohm)  Efficiency  Charge    Loss, shared    Loss, not shared  Ratio
+================  ==========  ==========  ========  ==============  ================  ========
+fast_hot_low      280         66.7 %      98.2 %    70.9 uW         142.4 uW          0.498
+slow_cold_low_rc  533         62.5 %      94.6 %    66.2 uW         118.4 uW          0.559
+fast_hot_high_rc  275         70.6 %      99.1 %    80.9 uW         165.6 uW          0.488
+slow_hot          419         64.3 %      94.4 %    70.7 uW         133.7 uW          0.529
+fast_cold         255         72.1 %      99.3 %    82.6 uW         168.0 uW          0.492
+================  ==========  ==========  ========  ==============  ================  ========
+
+The ratio is at most 0.559 (slow_cold_low_rc), inside the 0.6 of
+charge_reuse and equal to slow_cold, because the slice holds no resistor,
+so the resistor corner of the crossing does not reach it.
+
+No row breaks at the crossings. The comparator alone decides within 60 ns at
+no common mode at slow_cold_low_rc, as at slow_cold, and only at 0.10 V at
+slow_hot. Behind the sense taps it meets check_delay at every crossing.
+

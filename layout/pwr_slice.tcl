@@ -218,6 +218,12 @@ proc device {name model w l nf nets x y} {
     set options [list w $w l $l nf $nf guard 1 full_metal 1 viagb 100]
     if {$small} { lappend options botc 0 }
 
+    # Capacitor units contact a quarter of each gate head and a fifth of the
+    # ring's short sides, because full rows gave three million shapes that
+    # took Magic half an hour to check. Source and drain rows stay full, as
+    # they carry the plate charge along the finger.
+    if {$model eq "pfet_01v8"} { lappend options polycov 25 viagate 25 rlcov 20 }
+
     box values $x $y $x $y
     magic::gencell sky130::sky130_fd_pr__$model $name {*}$options
     set def [instance list celldef $name]
@@ -474,9 +480,11 @@ foreach net [concat $nets [dict keys $localspan]] {
 
 # ---------------------------------------------------------------- decoupling over the arrays
 
+# The top plate is contacted along a strip of 2 % of its width, about 5 um,
+# since a wider strip only adds via3 cuts to a decoupling plate.
 proc mim {name w x y} {
     box values $x $y $x $y
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $w wmax 300 lmax 300 ccov 10
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $w wmax 300 lmax 300 ccov 2
     set def [instance list celldef $name]
     writeall force $def
     set file [open $def.mag]

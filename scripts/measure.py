@@ -260,8 +260,24 @@ def least_window(trace, start, stop, width):
     return float(np.min(trace.mean(starts, starts + width)))
 
 
+def step_time(wave):
+    """Time at which the light column falls through the middle of its swing."""
+    if "light" not in wave:
+        raise MeasureError("--step-us is not given and the wave has no light column")
+    light = wave["light"]
+    middle = (light[0] + light[-1]) / 2
+    if not light[0] > middle > light[-1]:
+        raise MeasureError("the light column does not fall, so the step is not found")
+    index = int(np.nonzero(light <= middle)[0][0])
+    before, after = light[index - 1], light[index]
+    fraction = (before - middle) / (before - after)
+    return float(wave["time"][index - 1] + fraction * (wave["time"][index] - wave["time"][index - 1]))
+
+
 def measure_step(wave, start, step, settle, width, pmax_full, pmax_dim):
     time = wave["time"]
+    if step is None:
+        step = step_time(wave)
     if not start < step < time[-1]:
         raise MeasureError("the step must lie after the start and before the end of the run")
     edges = rising_edges(time, wave["p1"])
@@ -357,7 +373,7 @@ def parse(argv):
     typ.add_argument("--pmax-uw", type=float)
 
     step = modes.add_parser("step")
-    step.add_argument("--step-us", type=float, required=True)
+    step.add_argument("--step-us", type=float, help="default: where the wave's light column falls")
     step.add_argument("--from-us", type=float, required=True)
     step.add_argument("--settle-us", type=float, default=50.0)
     step.add_argument("--window-us", type=float, default=2.0)
@@ -389,7 +405,7 @@ def run(args):
 
     if args.mode == "step":
         start = required("--from-us", args.from_us) * US
-        step = required("--step-us", args.step_us) * US
+        step = None if args.step_us is None else required("--step-us", args.step_us) * US
         settle = required("--settle-us", args.settle_us) * US
         width = required("--window-us", args.window_us) * US
         if settle < 0 or width <= 0:

@@ -222,6 +222,23 @@ def test_step_known_answer(tmp_path, dip_at, dip_level):
     assert got["p_dim_pct"] == pytest.approx(expected, abs=0.1)
 
 
+def test_step_found_from_light(tmp_path):
+    wave, _ = step_wave(95e-6)
+    wave["light"] = np.where(wave["time"] < 30e-6, 1.0, 0.3)
+    path = write_wave(tmp_path, wave)
+    given = passes(["--wave", path, "step", "--step-us", "30", "--from-us", "5",
+                    "--pmax-full-uw", "1775", "--pmax-dim-uw", "315.24"])
+    found = passes(["--wave", path, "step", "--from-us", "5",
+                    "--pmax-full-uw", "1775", "--pmax-dim-uw", "315.24"])
+    assert found == pytest.approx(given)
+
+
+def test_step_without_light_or_time_fails(tmp_path):
+    wave, _ = step_wave(95e-6)
+    path = write_wave(tmp_path, wave)
+    fails(["--wave", path, "step", "--from-us", "5"], message="no light column")
+
+
 def test_step_uses_cell_record(tmp_path):
     wave, _ = step_wave(95e-6)
     path = write_wave(tmp_path, wave)

@@ -42,6 +42,13 @@ raising or throttling its switching rate.
 | start-up | startup | light detect, the enable comparator CE, reset, backup switch, power-down |
 | top | spice/roltrip.spice | wiring only |
 
+The macro holds no synthesised logic. The controller is a transistor-level
+asynchronous circuit, because it runs from storage at 0.85 to 0.95 V and the
+kit's standard cells are characterised down to 1.28 V only. The Icarus reset
+test, the OpenROAD flow and the planted logic fault that the specification
+asks of logic therefore have nothing to judge here, and signoff reports its
+logic check as not applicable.
+
 ## Results
 
 The following table gives the figures of the specification's rows, from the
@@ -177,8 +184,9 @@ departures, each recorded with its cause in doc/failures.rst:
 - Every driver and logic PMOS on VSTOR or VLOC is pfet_01v8_lvt at L = 0.5.
   pfet_01v8 at L = 0.15 barely conducts at 0.85 V at slow_cold, and lvt at
   L = 0.35 leaked 17.5 uA from storage at fast_hot.
-- VR carries 30 pF, so the comparators' input pairs cannot kick the pilot
-  reference when they are enabled.
+- VR carries 30 pF against the comparators' input pairs. They still lift it
+  by 15 to 20 mV when ENC enables them (offset bench), which stands in the
+  open items.
 
 The second landing answers the review of the first circuit (R3-1 to R3-12).
 The controller's delay cells are current-starved from ID1 to ID4, every
