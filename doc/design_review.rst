@@ -198,8 +198,8 @@ run exists but does not pass yet, and the item stands in the open-item list.
      - moderate
      - Share switches in the replica cut its bottom-plate loss (36.1 to
        29.9 uW in its own bench). Open: the high-side gates still take
-       about 9 pC a cycle from VLOC, and the replica draws 39.0 uW in the
-       typ bench at tt with the extracted slice. Control power is 65.5 uW.
+       about 9 pC a cycle from VLOC, and the replica draws 38.9 uW in the
+       typ bench at tt with the extracted slice. Control power is 65.4 uW.
      - typ prints p_rep_uw; row control_power.
    * - R3-9
      - typ at fast_hot. The 95 % checks timed out, 0.806 MHz and 122.6 mV

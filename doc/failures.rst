@@ -437,7 +437,7 @@ fraction of VSTOR serves both. The row needs the rate to be bounded by the
 tracking decision itself, which the controller does not do yet. Open.
 
 3.17 Enable comparator at nine times its area, not kept
-------------------------------------------------------
+-------------------------------------------------------
 
 CE's sample run gives 3.32 mV one sigma (offset bench, 30 samples at tt), so
 a part about 1.5 sigma high would not enable at 30 % light with storage at

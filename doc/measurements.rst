@@ -50,14 +50,15 @@ each weighted by the level it is lifted to, because the extraction gives the
 wells as fixed capacitors and has no well diode to probe.
 
 The following table gives the slice figures (slice bench on the extracted
-slice, in the sign-off run of signoff/pwr_slice.toml).
+slice, in the sign-off run of signoff/pwr_slice.toml inside `.ci/run` on a
+clean clone of commit a474359).
 
 =========  ==========  ==========  ========  ==============  ================  ========
 Corner     Rout (ohm)  Efficiency  Charge    Loss, shared    Loss, not shared  Ratio
 =========  ==========  ==========  ========  ==============  ================  ========
-tt         310         70.4 %      98.3 %    82.4 uW         166.6 uW          0.495
-slow_cold  533         62.6 %      94.6 %    66.2 uW         118.7 uW          0.558
-fast_hot   275         70.6 %      99.1 %    80.9 uW         165.5 uW          0.489
+tt         309         70.5 %      98.3 %    81.4 uW         164.6 uW          0.494
+slow_cold  532         62.6 %      94.6 %    65.3 uW         117.1 uW          0.558
+fast_hot   274         70.7 %      99.1 %    79.8 uW         163.5 uW          0.488
 =========  ==========  ==========  ========  ==============  ================  ========
 
 Charge is the voltage of C1A at the end of its P1 phase over the cell
@@ -94,11 +95,10 @@ The capacitor units contact a quarter of each gate head and a fifth of their
 rings' short sides, and each MIM plate is contacted along a 5 um strip. The
 source and drain rows stay fully contacted, because they carry the plate
 charge along the finger. This took the drawn slice from 3.0 million shapes to
-1.5 million. The slice's own sign-off (`signoff run signoff/pwr_slice.toml`,
-with other runs sharing the machine) then took 976 s for DRC, 575 s for the
-extraction and 592 s for LVS, against 1682, 873 and 924 s in the CI run on
-commit 0331aed, and charge_reuse stayed at 0.558 at slow_cold (0.494 at tt,
-0.488 at fast_hot, extracted slice).
+1.5 million. In the CI run on commit a474359 the slice's own sign-off took
+922 s for DRC, 497 s for the extraction and 520 s for LVS, against 1682, 873
+and 924 s in the CI run on commit 0331aed, and charge_reuse stayed at 0.558
+at slow_cold.
 
 3 Comparator
 ============
@@ -255,7 +255,7 @@ VLOC rise time (us)         2.14   2.96       1.13
 The replica's input power is still over the 20 uW of the power budget,
 because the slices' high-side gates draw about 18 uA from VLOC at 2 MHz. In
 the typ bench at tt with the extracted slice the replica branch draws
-39.1 uW.
+38.9 uW (CI run on commit a474359).
 
 6 Simulation time
 =================
@@ -266,7 +266,9 @@ are the wall times of the typ bench's one-thread runs in the sign-off run over
 their 40 us, with the operating point included. A cold start, which idles for
 its first microseconds, costs 4.4, 4.9 and 3.8 s per us. These figures come from the
 first landing's sign-off run on the slice sheet. With the drawn slice's
-finger-merged extraction the typ bench costs about 10 to 11 s per us at tt.
+finger-merged extraction the typ bench costs about 10 to 11 s per us at tt. In the CI run on commit a474359, with eight runs at a time, the typ
+bench's runs of 40 us took 331 to 434 s and the step bench's runs of 95 us
+took 487 to 695 s of wall time each.
 
 7 Range crossings
 =================
