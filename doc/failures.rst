@@ -561,7 +561,22 @@ block as in the macro, takes every level from the sense block's ratios with
 VR at its full-light level, and sweeps from 20 us. CM's sample sigma rose
 from 1.342 to 1.582 mV, and the step bench's skew follows it. With a 12 mV
 margin one sample of 30 found no rising CE trip, because CE's spread is
-3.3 mV one sigma; the CE sweep runs 20 mV beyond each tap level.
+3.3 mV one sigma; the CE sweep runs 20 mV beyond each tap level. A first
+version of the CE sweep took the pilot down to 0.400 V at slow_cold, close
+to the 0.356 V light threshold, because its lead ahead of VR's lag was
+applied over 10 us. Fix: a 14 us segment, which keeps the pilot above
+0.394 V.
+
+4.13 Comparator bench voided at the fast, hot corners
+-----------------------------------------------------
+
+At fast_hot_low and fast_hot_high_rc the cmp_cm bench's runs were voided
+("the measure tr, tf found nothing"), because at 0.10 V common mode the
+comparator's offset (17.9 mV) exceeds the bench's 10 mV step, so its output
+never switches, and a failed measure voids a run unless the bench lists it.
+Fix: the bench lists the delay measurements that a point out of range
+cannot find in may_fail. The same holds at fast_hot, which differs only in
+a supply that the bench does not use.
 
 5 Drawn slice
 =============

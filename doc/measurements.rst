@@ -132,8 +132,9 @@ CM is a cell of its own, cmp_track, with an input pair of 160/3 and a mirror
 of 32/2.6 on the same bias line IB1, and a second comparator that raises DIM
 when VR falls below 0.194 of VSTOR. The following table gives its figures
 (offset bench with 30 fixed-seed samples at tt with CM at the full-light
-level of VR, 0.202 V, and a DIM trip bench of 30 samples outside signoff/,
-schematic).
+level of VR, 0.202 V, run with `signoff sim`, whose CM figure the CI run on
+commit a474359 repeats, and a DIM trip bench of 30 samples outside
+signoff/, schematic).
 
 =======================================  =========  ===========  ==========
 Figure                                   tt         slow_cold    fast_hot
@@ -195,7 +196,7 @@ charges storage, and drain_dim runs at 0.85 and 0.95 V, so that 25 % light is
 read inside Dim at 0.95 V.
 
 The offset bench sweeps CE on its taps, as wired in the start-up block. Its
-30 fixed-seed samples at tt give 3.32 mV one sigma, so at 3 sigma the on
+30 fixed-seed samples at tt (`signoff sim`, schematic) give 3.32 mV one sigma, so at 3 sigma the on
 ratio rises from 1.085 to about 1.15, above the 1.117 that 30 % light
 reaches with storage at 0.95 V. A part with about 1.5 sigma of CE offset
 would then not enable at 30 % light with full storage, which stands in the
