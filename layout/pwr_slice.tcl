@@ -200,6 +200,47 @@ proc geometry {def w} {
     return [dict create bbox $bbox columns $columns pc $pc ring $ring]
 }
 
+# ---------------------------------------------------------------- capacitor unit taps
+
+# The long sides of a capacitor unit's ring are contacted in short pieces,
+# one centred on every gate, which keeps every p+ row within 15 um of a
+# contacted n-tap (LU.3). The bottom pieces are 5 um long and strapped in
+# metal 1, as they carry the accumulation charge. The top pieces only serve
+# LU.3.
+set tapped {}
+
+proc taprows {def} {
+    set layer ""
+    set gates {}
+    set taps {}
+    set file [open $def.mag]
+    foreach line [split [read $file] "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
+            if {$layer eq "pmos"} { lappend gates [list $x0 $y0 $x1 $y1] }
+            if {$layer eq "nsubdiff"} { lappend taps [list $x0 $y0 $x1 $y1] }
+        }
+    }
+    close $file
+    set ytop [lindex [lsort -integer -index 3 $taps] end 3]
+    set ybot [lindex [lsort -integer -index 1 $taps] 0 1]
+    set xl [lindex [lsort -integer -index 0 $taps] 0 0]
+    set xr [lindex [lsort -integer -index 2 $taps] end 2]
+
+    # The cell is edited as the root and shared by every unit.
+    load $def
+    foreach g $gates {
+        set cx [expr {([lindex $g 0] + [lindex $g 2]) / 2}]
+        rect nsubdiffcont [expr {$cx - [u 0.5]}] [expr {$ytop - [u 0.17]}] [expr {$cx + [u 0.5]}] $ytop
+        rect nsubdiffcont [expr {$cx - [u 2.5]}] $ybot [expr {$cx + [u 2.5]}] [expr {$ybot + [u 0.17]}]
+        rect viali [expr {$cx - [u 2.5]}] $ybot [expr {$cx + [u 2.5]}] [expr {$ybot + [u 0.17]}]
+    }
+
+    # bottom strap where viagb would draw it
+    rect m1 [expr {$xl + [u 0.11]}] [expr {$ybot - [u 0.03]}] [expr {$xr - [u 0.11]}] [expr {$ybot + [u 0.2]}]
+    load pwr_slice
+}
+
 # ---------------------------------------------------------------- placement
 
 set lanes {}
@@ -215,19 +256,31 @@ proc lanewidth {net} {
 proc device {name model w l nf nets x y} {
     lassign $nets drain gate source body
     set small [expr {$w < 3}]
-    set options [list w $w l $l nf $nf guard 1 full_metal 1 viagb 100]
+    set unit [expr {$model eq "pfet_01v8"}]
+    set options [list w $w l $l nf $nf guard 1 full_metal 1]
     if {$small} { lappend options botc 0 }
 
-    # Capacitor units contact a quarter of each gate head and a fifth of the
-    # ring's short sides, because full rows gave three million shapes that
-    # took Magic half an hour to check. Source and drain rows stay full, as
-    # they carry the plate charge along the finger.
-    if {$model eq "pfet_01v8"} { lappend options polycov 25 viagate 25 rlcov 20 }
+    # Capacitor units contact a fifth of each gate head, source and drain
+    # row and ring short side, because full rows gave three million shapes
+    # that took Magic half an hour to check. The accumulation charge comes
+    # through the well and the ring's bottom row, not the p+ rows. The long
+    # sides are left bare here and contacted by taprows.
+    if {$unit} {
+        lappend options polycov 20 viagate 20 diffcov 20 viasrc 20 viadrn 20 \
+                        rlcov 20 gtc 0 gbc 0 viagb 0
+    } else {
+        lappend options viagb 100
+    }
 
     box values $x $y $x $y
     magic::gencell sky130::sky130_fd_pr__$model $name {*}$options
     set def [instance list celldef $name]
     writeall force $def
+    if {$unit && $def ni $::tapped} {
+        taprows $def
+        writeall force $def
+        lappend ::tapped $def
+    }
     set g [geometry $def $w]
     lassign [dict get $g bbox] bx0 by0 bx1 by1
     set dx [expr {$x - $bx0}]
@@ -480,11 +533,11 @@ foreach net [concat $nets [dict keys $localspan]] {
 
 # ---------------------------------------------------------------- decoupling over the arrays
 
-# The top plate is contacted along a strip of 2 % of its width, about 5 um,
+# The top plate is contacted along a strip of 1 % of its width, about 2.4 um,
 # since a wider strip only adds via3 cuts to a decoupling plate.
 proc mim {name w x y} {
     box values $x $y $x $y
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $w wmax 300 lmax 300 ccov 2
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $w wmax 300 lmax 300 ccov 1
     set def [instance list celldef $name]
     writeall force $def
     set file [open $def.mag]
