@@ -58,16 +58,30 @@ VTB  TBS    0 PWL(0 {2*vba0+2*swing} 20u {2*vba0+2*swing} 30u {2*vba0-2*swing} 4
 RTB  TBS    TB 100
 VBA  BA     0 0
 VBB  BB     0 0
-* CE: VR falls to span above ve_on by 54 us, on to span below ve_run by
-* 110 us and back by 166 us. VR carries 30 pF behind the pilot divider
-* (about 11 us), so the pilot leads each segment by tau times its slope.
-.param va = {ve_on+span}
-.param vb = {ve_run-span}
-.param s1 = {tau*(vr0-va)/14u}
-.param s2 = {tau*(va-vb)/56u}
+* CE: VR falls from span above ve_on to span below ve_run and rises back.
+* VR carries 30 pF behind the pilot divider (about 11 us), so the pilot
+* leads each segment by tau times its slope. The lead is the largest that
+* keeps the pilot above pmin, 30 to 45 mV over the light threshold, so the
+* segments are short with storage at 0.95 V and long at 0.85 V. VR then
+* holds at the top for 10 us, because a part with a large offset trips late
+* on the faster ramp.
+.param pmin = 0.40
+.param va   = {ve_on+span}
+.param vb   = {ve_run-span}
+.param t1   = 7u
+.param s1   = {tau*(vr0-va)/t1}
+.param s2   = {vb-pmin*9/29}
+.param t2   = {tau*(va-vb)/s2}
+.param tb   = {40u+t1}
+.param tc   = {tb+t2}
+.param td   = {tc+t2}
+.param te   = {td+10u}
+.csparam tfall = {tc}
+.csparam tend  = {te}
 VPL  PILOTS 0 PWL(0 {vr0*29/9} 40u {vr0*29/9} 40.01u {(vr0-s1)*29/9}
-+ 54u {(va-s1)*29/9} 54.01u {(va-s2)*29/9} 110u {(vb-s2)*29/9}
-+ 110.01u {(vb+s2)*29/9} 166u {(va+s2)*29/9})
++ {tb} {(va-s1)*29/9} {tb+10n} {(va-s2)*29/9} {tc} {(vb-s2)*29/9}
++ {tc+10n} {(vb+s2)*29/9} {td} {(va+s2)*29/9}
++ {td+10n} {va*29/9} {te} {va*29/9})
 RPL  PILOTS VPILOT 1k
 
 * ------------------------------------------------------------ blocks
@@ -93,9 +107,9 @@ CWRST  RSTN 0 30f
 CWRUN  RUN  0 300f
 VH     HALF 0 {vdd/2}
 
-.tran 5n 166u
+.tran 5n {te}
 .save v(CM) v(CA) v(CB) v(CL) v(xsu.ce) v(HALF) v(VS) v(VR) v(VE) v(VL)
-+ v(VTA) v(VBA) v(VTB) v(VBB)
++ v(VTA) v(VBA) v(VTB) v(VBB) v(VPILOT)
 
 .control
 run
@@ -115,11 +129,12 @@ meas tran ca_up  find dca when v(CA)=v(HALF) fall=1 from=20u to=30u
 meas tran ca_dn  find dca when v(CA)=v(HALF) rise=1 from=30u to=40u
 meas tran cb_up  find dcb when v(CB)=v(HALF) fall=1 from=20u to=30u
 meas tran cb_dn  find dcb when v(CB)=v(HALF) rise=1 from=30u to=40u
-meas tran ce_dn  find dce when v(xsu.ce)=v(HALF) fall=1 from=40u to=110u
-meas tran ce_up  find dce when v(xsu.ce)=v(HALF) rise=1 from=110u to=166u
-meas tran ve_dn  find v(VE) when v(xsu.ce)=v(HALF) fall=1 from=40u to=110u
-meas tran ve_up  find v(VE) when v(xsu.ce)=v(HALF) rise=1 from=110u to=166u
+meas tran ce_dn  find dce when v(xsu.ce)=v(HALF) fall=1 from=40u to=$&tfall
+meas tran ce_up  find dce when v(xsu.ce)=v(HALF) rise=1 from=$&tfall to=$&tend
+meas tran ve_dn  find v(VE) when v(xsu.ce)=v(HALF) fall=1 from=40u to=$&tfall
+meas tran ve_up  find v(VE) when v(xsu.ce)=v(HALF) rise=1 from=$&tfall to=$&tend
 meas tran vs_cm  find v(VS) at=30u
+meas tran pilot_low min v(VPILOT) from=40u to=$&tend
 
 let cm_mv = (cm_up+cm_dn)*500
 let ca_mv = (ca_up+ca_dn)*500
@@ -137,5 +152,6 @@ echo "ce_mv = $&ce_mv"
 echo "cm_hyst_mv = $&cm_hyst_mv"
 echo "ce_hyst_mv = $&ce_hyst_mv"
 echo "cm_common_v = $&vs_cm"
+echo "pilot_min_v = $&pilot_low"
 .endc
 .end

@@ -94,8 +94,10 @@ run exists but does not pass yet, and the item stands in the open-item list.
      - 30 % light, 0.85 V. One 0.5 us timeout forced 0.8 to 1.2 MHz where
        0.36 MHz is needed.
      - moderate
-     - Two timeouts, about 0.5 us for the 95 % checks and 2.5 us for the
-       fractional wait.
+     - Two timeouts, 1.4 to 1.6 us for the 95 % checks and 2.2 to 2.6 us
+       for the fractional wait. A first 0.5 us timeout for the 95 % checks
+       still ended every state at 30 % light and 0.85 V (design failures,
+       3.18).
      - controller bench (t_timeout95_us, t_timeout_cm_us); step prints
        the dim rate.
    * - DR-10
@@ -146,9 +148,11 @@ run exists but does not pass yet, and the item stands in the open-item list.
      - serious
      - A headroom flag DIM in cmp_track (VR against 0.194 of VSTOR)
        lengthens the controller's least state at dim light, so the rate
-       falls to about 0.4 MHz with storage at 0.95 V. Open at 0.85 V, where
-       DIM stays low and the rate sits near 0.9 MHz (48.1 % at slow_cold,
-       skew -3, extracted slice).
+       falls to about 0.4 MHz with storage at 0.95 V. At 0.85 V, where DIM
+       stays low, the 95 % checks' timeout of 1.4 to 1.6 us lets each
+       state wait for its check, so the rate falls to about 0.46 MHz
+       (61.6 % at slow_cold, skew -3, extracted slice, against 48.3 % with
+       a 0.5 us timeout).
      - step prints eff_dim_pct; own row eff_dim, every corner and skew.
    * - R3-3
      - Drain bench, pd 0, light 0.17 to 0.25. Between the light threshold

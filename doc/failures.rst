@@ -433,8 +433,8 @@ so VR is 0.177 and 0.202 V. DIM must be high at 30 % light with 0.85 V
 storage (a fraction above 0.208) and low at full light with 0.95 V storage
 (a fraction below 0.213). That window of 2.2 % is narrower than the flag's
 own spread (0.1937 to 0.1964 over the corners, 1.9 mV one sigma), so no
-fraction of VSTOR serves both. The row needs the rate to be bounded by the
-tracking decision itself, which the controller does not do yet. Open.
+fraction of VSTOR serves both. The rate was later bounded through the 95 %
+checks instead (3.18).
 
 3.17 Enable comparator at nine times its area, not kept
 -------------------------------------------------------
@@ -449,6 +449,23 @@ the start-up bench's sequence check failed there, because the trickle line
 now charges about 4.6 pF of mirror gates. Not kept. A larger pair with a
 smaller mirror, or more current on CE's line within the Dim budget, is the
 next step. Open.
+
+3.18 Timeout of the 95 % checks
+-------------------------------
+
+The cause of 3.16 was the 95 % timeout, not the flag. At 30 % light the cell
+current charges the flying capacitors for longer than the 0.49 us timeout at
+slow_cold, so CA and CB never tripped. Each state ended at the timeout with
+the capacitors at about 93 % of the cell, and CM stayed high, so no state
+waited for the tracking decision (a 30 us run at 30 % light with the
+comparator outputs saved, slow_cold, skew -3, 0.85 V, outside signoff/). At
+full light the checks trip within about 440 ns, so the timeout never ended a
+state there. Fix: CT95 at 30/10.5 (315 um2) and its refill switch at W = 12.
+The timeout is 1.58, 1.38 and 1.40 us at tt, slow_cold and fast_hot
+(controller bench, schematic), under the 2.2 to 2.6 us of the fractional
+wait. eff_dim at slow_cold, skew -3, 0.85 V went from 48.3 to 61.6 % at
+0.46 MHz, with the full-light window unchanged (p_full_pct 98.13 %, step
+bench, extracted slice), and the typ bench at tt read 61.42 %.
 
 4 Scripts and benches
 =====================
@@ -578,6 +595,41 @@ Fix: the bench lists the delay measurements that a point out of range
 cannot find in may_fail. The same holds at fast_hot, which differs only in
 a supply that the bench does not use.
 
+4.14 Faster CE sweep missed a late trip
+---------------------------------------
+
+To shorten CI, the offset bench's CE sweep now leads VR's lag by as much as
+keeps the pilot above 0.40 V, 19 us a segment with storage at 0.95 V instead
+of 56 us. In the 30 samples at tt one part (CE offset 9.1 mV) then found no
+rising trip, because on the faster ramp the trickle-biased comparator
+tripped after VR had reached its top. Fix: VR holds at the top for 10 us
+after the rising segment. All 30 samples then trip, with CE at 3.26 mV one
+sigma against 3.32 mV on the slower sweep (`signoff sim`, schematic).
+
+4.15 Settle monitor stopped nothing
+-----------------------------------
+
+To shorten CI, the coldstart and wake benches stop once the cell power has
+held 91 % of its maximum for twice the cycles that the measurement needs. On
+a small test deck the stop on the monitor's counter never fired and the run
+went to its end. Cause: ngspice checks a stop condition against saved
+vectors, and the benches save only what the measurement reads. Fix: the
+counter node is saved with the others.
+
+4.16 Maximum-power table at low light
+-------------------------------------
+
+The monitor's table of the cell's maximum power against light was up to
+12 % off between points in steps of 0.05, and 0.83 % off in steps of 0.01,
+against one point of margin. Cause: where the shunt resistance dominates,
+the maximum power goes as the square of light. Fix: the generated table
+holds the maximum power over light, which is nearly linear, and a source
+multiplies it back by light; it is within 0.063 % of the fit from light
+0.001 to 1. The wake runs that stop early end with ngspice's last stored
+message, from the operating point's gmin stepping, in place of the pause;
+the wave is whole up to the stop and its figures equal those of the full
+run (wake, tt, full light: 5.997 us and 1.6639 V on both).
+
 5 Drawn slice
 =============
 
@@ -683,3 +735,38 @@ otherwise add about 0.15 ohm to each flying capacitor (a hand estimate from
 12 ohm per square of li), which a capacitance-only extraction does not show. Only the gate heads (a quarter),
 the rings' short sides (a fifth) and the MIM plates (a 5 um strip) are cut
 back, which gives 1.5 million shapes and DRC in 976 s.
+The premise about the source and drain rows was later found wrong (5.11).
+
+5.11 Contacts of the capacitor units, second cut
+------------------------------------------------
+
+The slice's own sign-off and the macro's extraction of the slice still sat on
+CI's critical path (2843 s against 45 minutes in the CI run on commit
+a474359), and the capacitor units held 73 % of the 1.5 million shapes. Cause:
+the source and drain rows and the rings' long sides were contacted in full,
+on the belief that the p+ rows carry the plate charge. The units work in
+accumulation, so their charge comes through the n-well and the ring's bottom
+row. Fix: a fifth of every row contacted, and the long sides contacted in
+pieces centred on every gate (1 um at the top for LU.3, 5 um at the bottom,
+strapped in metal 1), drawn by the layout script into the shared unit cell.
+The slice has 0.61 million shapes and its sign-off passed in 4 to 6 minutes
+(measurements, section 2). A one-unit trial with the top pieces left out
+first showed no LU.3 violation, because the generator read back an earlier
+trial's cell of the same parameters from the working folder; with the folder
+emptied first, as the layout script does, Magic reports the violations.
+
+5.12 Bottom strap of the capacitor units
+----------------------------------------
+
+Each capacitor unit's well current reached its net along a metal 1 strap of
+731.5 by 0.23 um under the bottom row of n-tap pieces, with one via at the
+right end. The strap gave about 133 ohm per unit, which the
+capacitance-only extraction does not show, and with the whole well path
+(8.76 ohm per flying capacitor) in series with each capacitor's well the
+slice bench at tt read 353.1 ohm and 69.36 % against 309.0 ohm and 70.65 %
+(extracted slice, resistors added by hand). Fix: the strap is 1.2 um wide,
+grown into the gap below the unit, which gives 25 ohm per unit and 325.5 ohm
+and 70.11 % in the same test. Metal 1 and metal 2 in parallel with a via
+row at every tap gave 0.8 ohm per capacitor, but added 4.1 pF from each
+bottom plate to the MIM plates above and cost 0.11 points of efficiency, so
+it was not kept.

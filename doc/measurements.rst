@@ -91,14 +91,45 @@ The metal1 straps add about 2 to 20 ps, so every gate settles within about
 30 ps, against a dead time of 3 ns and a share phase of 30 to 43 ns. The
 slice bench at tt moved from 300.5 to 301.5 ohm with the fingers (schematic).
 
-The capacitor units contact a quarter of each gate head and a fifth of their
-rings' short sides, and each MIM plate is contacted along a 5 um strip. The
-source and drain rows stay fully contacted, because they carry the plate
-charge along the finger. This took the drawn slice from 3.0 million shapes to
-1.5 million. In the CI run on commit a474359 the slice's own sign-off took
-922 s for DRC, 497 s for the extraction and 520 s for LVS, against 1682, 873
-and 924 s in the CI run on commit 0331aed, and charge_reuse stayed at 0.558
-at slow_cold.
+The capacitor units contact a fifth of each gate head, source and drain row
+and ring short side. The long sides of each ring are contacted in pieces
+centred on every gate, 1 um long at the top and 5 um long at the bottom,
+where metal 1 straps them, and each MIM plate is contacted along a 2.4 um
+strip. The units work in accumulation, so their charge reaches the bottom
+plate through the n-well and the ring's bottom row, and the p+ rows carry
+only the overlap charge. This took the drawn slice from 1.5 million shapes to
+0.61 million, and its own sign-off from about 45 minutes of Magic time to
+about 5 (DRC 124 s, extraction 60 s, LVS 64 s and the planted fault 120 s in
+a `signoff run signoff/pwr_slice.toml` outside CI). The merged extraction
+keeps the same devices, and its wiring capacitance falls from 298.9 to
+281.7 pF.
+
+The following table gives a hand estimate of the series resistance of one
+capacitor unit's well path (kit typical values: n-well 1700 ohm per square,
+n-tap contact 182 ohm, metal 1 0.125 ohm per square; spreading into the 5 um
+pieces at the 20.29 um gate pitch).
+
+==================================  ===============  ==============
+Term                                full bottom row  5 um pieces
+==================================  ===============  ==============
+n-tap contacts                      0.08 ohm         0.34 ohm
+well spreading into the pieces      0                14.6 ohm
+well across the 25 um finger        19.4 ohm         19.4 ohm
+metal 1 strap, 1.2 um, one end      25.4 ohm         25.4 ohm
+via1 and via2 to the lane           7.9 ohm          7.9 ohm
+total per unit                      52.8 ohm         67.6 ohm
+==================================  ===============  ==============
+
+With 20 units in parallel the pieces add 0.74 ohm to each flying capacitor,
+1.9 ns at 2.57 nF, small against a 217 ns phase. With 0.74 ohm in series with
+each capacitor's well in a scratch netlist the slice bench at tt read
+312.5 ohm and 70.54 % against 309.0 ohm and 70.65 %. The strap was 0.23 um
+wide at first, 133 ohm per unit, and with that whole path (8.76 ohm per
+flying capacitor) in series with each capacitor's well the slice bench at tt
+read 353.1 ohm and 69.36 %. At 1.2 um the path is 3.38 ohm per flying
+capacitor, and the same test reads 325.5 ohm and 70.11 % against 309.1 ohm
+and 70.60 % without it (extracted slice). The wider strap leaves the shape
+count at 608,005.
 
 3 Comparator
 ============
@@ -142,8 +173,8 @@ Figure                                   tt         slow_cold    fast_hot
 CM offset, one sigma (mV)                1.582
 CM offset, mean (mV)                     0.31
 CM offset, mean plus 3 sigma (mV)        5.06
-CE offset, one sigma (mV)                3.32
-CE offset, mean plus 3 sigma (mV)        10.2
+CE offset, one sigma (mV)                3.26
+CE offset, mean plus 3 sigma (mV)        10.5
 DIM trip, fraction of VSTOR              0.1942     0.1937       0.1964
 DIM trip spread, one sigma (mV)          1.9
 =======================================  =========  ===========  ==========
@@ -195,8 +226,16 @@ The drain bench prints the storage current signed, negative where the macro
 charges storage, and drain_dim runs at 0.85 and 0.95 V, so that 25 % light is
 read inside Dim at 0.95 V.
 
-The offset bench sweeps CE on its taps, as wired in the start-up block. Its
-30 fixed-seed samples at tt (`signoff sim`, schematic) give 3.32 mV one sigma, so at 3 sigma the on
+The offset bench sweeps CE on its taps, as wired in the start-up block. The
+pilot leads VR's lag by as much as keeps it above 0.40 V, so CE's sweep lasts
+45 us with storage at 0.95 V and 147 us at 0.85 V, and VR then holds at the
+top for 10 us. Against the earlier
+fixed sweep of 126 us this took the 30 samples at tt from 1538 CPU s (CI run
+on commit a474359) to 967 CPU s (`signoff sim` here) and moved
+CE's nominal offset from 0.40 to 0.88 mV by the comparator's ramp lag, while
+CM, CA, CB and CL read the same (offset bench, tt and slow_cold, schematic).
+Its
+30 fixed-seed samples at tt (`signoff sim`, schematic) give 3.26 mV one sigma, so at 3 sigma the on
 ratio rises from 1.085 to about 1.15, above the 1.117 that 30 % light
 reaches with storage at 0.95 V. A part with about 1.5 sigma of CE offset
 would then not enable at 30 % light with full storage, which stands in the

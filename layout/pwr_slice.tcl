@@ -236,8 +236,10 @@ proc taprows {def} {
         rect viali [expr {$cx - [u 2.5]}] $ybot [expr {$cx + [u 2.5]}] [expr {$ybot + [u 0.17]}]
     }
 
-    # bottom strap where viagb would draw it
-    rect m1 [expr {$xl + [u 0.11]}] [expr {$ybot - [u 0.03]}] [expr {$xr - [u 0.11]}] [expr {$ybot + [u 0.2]}]
+    # The bottom strap takes the well current of all 36 taps to one via at
+    # the right end. It grows 1 um into the gap below the unit, because at
+    # 0.23 um it added about 130 ohm to each unit's well.
+    rect m1 [expr {$xl + [u 0.11]}] [expr {$ybot - [u 1.0]}] [expr {$xr - [u 0.11]}] [expr {$ybot + [u 0.2]}]
     load pwr_slice
 }
 

@@ -28,6 +28,7 @@ K_FRACTION   = 0.62
 DIM_LIGHT    = 0.3
 PILOT_AREA   = 0.01
 SPICE_TOL    = 0.005
+POWER_POINTS = 41
 
 PARAMETER_KEYS = ("iph_a", "i0_a", "n", "rs_ohm", "rsh_ohm")
 
@@ -215,6 +216,28 @@ def subcircuit(name, model, params):
     ])
 
 
+def power_table(params, points=POWER_POINTS):
+    lights = np.linspace(0.0, 1.0, points)
+    table = [(0.0, 0.0)]
+    for light in lights[1:]:
+        table.append((float(light), max_power(params, float(light)) / float(light)))
+    return table
+
+
+def power_subcircuit(name, params):
+    # Pmax goes as the square of light where the shunt dominates, but Pmax
+    # over light is nearly linear, so the table holds that and the source
+    # multiplies it by light
+    rows = [f"+ {light:.4f}, {ratio:.9e}," for light, ratio in power_table(params)]
+    rows[-1] = rows[-1].rstrip(",") + ")"
+    return "\n".join([
+        f".subckt {name} M N L",
+        "Bpmax M  N  v = v(L,N) * pwl(v(L,N),",
+        *rows,
+        f".ends {name}",
+    ])
+
+
 def spice_text(params):
     rule = "* " + "-" * 70
     return "\n".join([
@@ -231,6 +254,10 @@ def spice_text(params):
         "",
         "* pilot cell, 1/100 area",
         subcircuit("apilot", "dapilot", pilot_parameters(params)),
+        "",
+        "* maximum power of the main cell against light, as a voltage in W",
+        "* between M and N, for bench monitors",
+        power_subcircuit("acell_pmax", params),
         "",
     ])
 
@@ -314,6 +341,41 @@ def spice_sweep(spice_path, cell="acell", light=1.0, temp=25.0, stop=0.8, step=0
     return {"isc_a": current[0], "voc_v": voc, "pmax_w": power[best], "vmp_v": voltage[best]}
 
 
+def spice_pmax(spice_path, lights, cell="acell_pmax", step=1e-4):
+    if shutil.which("ngspice") is None:
+        raise FitError("ngspice is not on PATH")
+    if not os.path.isfile(spice_path):
+        raise FitError(f"{spice_path} is missing")
+    lights = [float(light) for light in lights]
+    with tempfile.TemporaryDirectory() as folder:
+        deck = os.path.join(folder, "pmax.sp")
+        wave = os.path.join(folder, "pmax.txt")
+        with open(deck, "w") as handle:
+            handle.write("\n".join([
+                "cell maximum power table",
+                f".include {os.path.abspath(spice_path)}",
+                "Vlight  lt  0  0",
+                f"Xpmax   m   0  lt  {cell}",
+                "Rload   m   0  1e6",
+                ".control",
+                f"dc vlight 0 1 {step}",
+                "let pmax = v(m)",
+                "set wr_singlescale",
+                "set wr_vecnames",
+                f"wrdata {wave} pmax",
+                ".endc",
+                ".end",
+                "",
+            ]))
+        run = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=folder)
+        if run.returncode != 0 or not os.path.isfile(wave):
+            raise FitError(f"ngspice failed on {spice_path}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+        data = np.loadtxt(wave, skiprows=1, ndmin=2)
+    if data.shape[1] != 2 or not np.all(np.isfinite(data)):
+        raise FitError("ngspice power table output is garbled")
+    return [float(np.interp(light, data[:, 0], data[:, 1])) for light in lights]
+
+
 def verify(spice_path, params):
     errors = []
     for light in (1.0, DIM_LIGHT):
@@ -323,6 +385,12 @@ def verify(spice_path, params):
             error = abs(swept[key] / expected[key] - 1)
             if error > SPICE_TOL:
                 errors.append(f"acell at light {light}: {key} {swept[key]:.6g} against {expected[key]:.6g}")
+
+    lights = (0.05, 0.1, DIM_LIGHT, 0.6125, 1.0)
+    for light, value in zip(lights, spice_pmax(spice_path, lights)):
+        expected = max_power(params, light)
+        if abs(value / expected - 1) > SPICE_TOL:
+            errors.append(f"acell_pmax at light {light}: {value:.6g} W against {expected:.6g} W")
     return errors
 
 
