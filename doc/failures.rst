@@ -770,3 +770,24 @@ and 70.11 % in the same test. Metal 1 and metal 2 in parallel with a via
 row at every tap gave 0.8 ohm per capacitor, but added 4.1 pF from each
 bottom plate to the MIM plates above and cost 0.11 points of efficiency, so
 it was not kept.
+
+5.13 Flying-capacitor wiring at minimum width
+---------------------------------------------
+
+Only VCELL, VSTOR and VSS had wide lanes and tracks. The eight
+flying-capacitor nets and the series nodes ran at 0.6 um on single vias,
+and every switch's source and drain strap was 0.26 um of metal 2, because
+the strap rule tested the finger width (10 um) against 100 um instead of the
+device's total width. With the wiring resistance estimated by hand from the
+GDS (metal 3 and 4 at 0.047 ohm per square, metal 2 at 0.125, 3.41 ohm a
+cut) in series in the merged netlist, the slice bench at tt read 2480 ohm
+and 39.1 % against 309 ohm with capacitance only. Fix: the strap rule on
+w times nf, so every switch gets a 3 um strap, 10 um tracks for the
+flying-capacitor nets and 3 um for the series nodes, 3 um lanes, and via
+arrays at both ends of every riser. The same estimate then reads 464.5 ohm
+and 66.2 %. A 3 um strap on the capacitor units as well lay under the VSS
+MIM plates and added 4.3 pF to each bottom plate, so the units keep the
+narrow strap (their p+ rows carry only the overlap charge). Capacitor lanes
+of 10 um moved the stacks until the B2A riser of C2A overlapped the BB riser
+of S5B_2 in the channel, so they stay at 3 um. The rest of the difference
+stands in the open items.

@@ -131,6 +131,30 @@ capacitor, and the same test reads 325.5 ohm and 70.11 % against 309.1 ohm
 and 70.60 % without it (extracted slice). The wider strap leaves the shape
 count at 608,005.
 
+The extraction of the drawn slice is capacitance only, so the resistance of
+the flying-capacitor wiring was estimated by hand from the GDS (metal 3 and
+metal 4 at 0.047 ohm per square, metal 2 at 0.125, 3.41 ohm a via cut) and
+added to the finger-merged netlist as series resistors. The following table
+gives the slice bench at tt (extracted slice) with these resistors, before
+and after the wiring was widened.
+
+============================================  ==========  ==========
+Wiring                                        Rout (ohm)  Efficiency
+============================================  ==========  ==========
+0.6 um tracks and risers, 0.26 um straps      2480        39.1 %
+10 um tracks, 3 um risers and straps, arrays  464.5       66.2 %
+widened, capacitance only                     310.1       70.4 %
+============================================  ==========  ==========
+
+After widening, each switch reaches its capacitor riser through 3.0 to
+11.1 ohm and each capacitor riser adds 4.4 to 5.7 ohm. The capacitor risers,
+gate bars and well straps account for about 85 ohm of the remaining
+difference to capacitance only, and the switch side for about 71 ohm. The
+wider wiring adds 0.19 to 0.33 pF to each plate. In a `signoff run
+signoff/pwr_slice.toml` outside CI charge_reuse read 0.494 at tt, 0.559 at
+slow_cold and 0.488 at fast_hot, and the slice held 622,873 shapes on
+3.318 mm2.
+
 3 Comparator
 ============
 

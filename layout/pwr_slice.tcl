@@ -168,6 +168,10 @@ set caps {
 set ports {VCELL VSTOR VLOC VSS P1 P2 P3 RUN TA BA TB BB}
 set power {VCELL VSTOR VSS}
 
+# nets in the tripler's charge path
+set flying {TA BA T2A B2A TB BB T2B B2B}
+set series {m2A m3A m5A m6A m7A m2B m3B m5B m6B m7B mSH}
+
 # ---------------------------------------------------------------- generated cell geometry
 
 # Read a generated cell back from its .mag file: the source and drain
@@ -247,8 +251,11 @@ proc taprows {def} {
 
 set lanes {}
 
+# Capacitor lanes are kept at 3 um. Wider ones move the stacks to the right
+# until a capacitor riser overlaps a switch riser in the channel (10 um lanes
+# put the B2A riser of C2A over the BB riser of S5B_2).
 proc lanewidth {net} {
-    if {$net in $::power} { return [u 3.0] }
+    if {$net in [concat $::power $::flying $::series]} { return [u 3.0] }
     return [u 0.6]
 }
 
@@ -378,7 +385,10 @@ proc device {name model w l nf nets x y} {
         return [expr {$lane + [u 1.5]}]
     }
 
-    set strap [expr {$w >= 100 ? [u 3.0] : 52}]
+    # Capacitor units keep the narrow strap. Their p+ rows carry only the
+    # overlap charge, and a 3 um strap under the MIM plates added 4.3 pF to
+    # each bottom plate.
+    set strap [expr {!$unit && $w * $nf >= 100 ? [u 3.0] : 52}]
     if {$drain eq $source} {
         set ys [list $ymid $ymid]
     } else {
@@ -396,7 +406,7 @@ proc device {name model w l nf nets x y} {
         set yy [lindex $ys $role]
         set lx [dict get $terminals $net]
         rect m2 [expr {$gx0 - 30}] [expr {$yy - $strap / 2}] $lx [expr {$yy + $strap / 2}]
-        lappend ::lanes [list $net $lx $yy]
+        lappend ::lanes [list $net $lx $yy $strap]
         if {$drain eq $source} break
     }
     return [expr {$lane + [u 1.5]}]
@@ -471,7 +481,8 @@ foreach {name model w l nf terminals} $caps {
 # channel tracks, the power straps first
 set y [expr {$rowtop}]
 foreach net $nets {
-    set width [expr {$net in $power ? [u 10] : [u 0.6]}]
+    set width [expr {$net in [concat $power $flying] ? [u 10] : [u 0.6]}]
+    if {$net in $series} { set width [u 3] }
     if {$net eq "VLOC"} { set width [u 3] }
     dict set tracky $net [expr {$y + $width / 2}]
     dict set trackwidth $net $width
@@ -502,11 +513,18 @@ set right $x
 
 set extent [dict create]
 foreach entry $lanes {
-    lassign $entry net lx ly
+    lassign $entry net lx ly tall
     set ty [dict get $tracky $net]
     set half [expr {[lanewidth $net] / 2}]
     rect m3 [expr {$lx - $half}] [expr {min($ly, $ty) - [u 0.4]}] [expr {$lx + $half}] [expr {max($ly, $ty) + [u 0.4]}]
-    via v2 $lx $ly
+    # via array under a wide strap
+    if {$tall ne "" && $tall >= [u 3.0] && $half >= [u 1.5]} {
+        rect m2 [expr {$lx - $half}] [expr {$ly - $tall / 2}] [expr {$lx + $half}] [expr {$ly + $tall / 2}]
+        cut v2 [expr {$lx - $half + [u 0.1]}] [expr {$ly - $tall / 2 + [u 0.1]}] \
+               [expr {$lx + $half - [u 0.1]}] [expr {$ly + $tall / 2 - [u 0.1]}]
+    } else {
+        via v2 $lx $ly
+    }
     cut v3 [expr {$lx - $half}] [expr {$ty - min($half, [dict get $trackwidth $net] / 2)}] \
             [expr {$lx + $half}] [expr {$ty + min($half, [dict get $trackwidth $net] / 2)}]
     if {[dict exists $extent $net]} {

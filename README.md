@@ -134,7 +134,7 @@ built, and the rows listed there are unmet.
 
 | Target | Does |
 |---|---|
-| `make cell` | fits the cell model and writes spice/cell.spice and spice/cell.json |
+| `make cell` | fits the cell model and writes spice/cell.spice (with the maximum-power table that the settle monitors read) and spice/cell.json |
 | `make netlist` | netlists every xschem sheet into build/netlist |
 | `make typ`, `step`, `coldstart`, `wake`, `drain`, `slice` | one bench at CORNER (default tt) |
 | `make layout` | draws the slice in Magic from the kit's generators into build/layout, with its finger-merged extraction |
@@ -203,5 +203,19 @@ that slows the rate at dim light, Dim runs only the light detect and an
 enable comparator from a trickle bias, and the replica shares its bottom
 plates between its halves. A reworked comparator and bias, a VLOC limit on a
 pilot tap, a two-step gate drive and centred 95 % checks were built and not
-kept (doc/failures.rst). What is open stands in signoff/pending, which CI
+kept (doc/failures.rst).
+
+The fourth landing closes the dim-light rate and CI's time budget. The 95 %
+checks time out after about 1.4 us instead of 0.5 us, so at 30 % light each
+state waits for its check and the rate falls to about 0.46 MHz with storage
+at 0.85 V. The capacitor units of the drawn slice keep a fifth of their
+contacts and tap their rings in pieces, which took the slice from 1.5 to 0.61
+million shapes and its Magic checks from about 45 to 5 minutes. The
+cold-start and wake benches stop once their figures are decided, and the
+offset bench paces CE's sweep by the pilot's headroom. A hand estimate of
+the slice's wiring resistance, which the capacitance-only extraction does
+not see, found the capacitor units' bottom straps and the flying-capacitor
+tracks, risers and switch straps at minimum width, which took the slice
+bench at tt from about 309 to 2480 ohm. They are widened, and the estimate
+now gives 464.5 ohm. What is open stands in signoff/pending, which CI
 prints.
