@@ -552,7 +552,10 @@ replica lifted VLOC to 1.38 V within 5 us and the controller did not leave
 its start. The cause is not found, so the 2 ns cap stays. Looser tolerances
 (vntol 10 uV, abstol 10 pA) gave 555 s against 618 s for the same run and
 61.43 against 61.42 % efficiency, too little gain to take. Gear integration
-ran slower than the trapezoidal rule and was stopped.
+ran slower than the trapezoidal rule and was stopped. Later, with the same
+typ run at tt alone on the machine, a 3 ns cap took 250 s against 280 s and
+gave the same figures, and a 4 or 5 ns cap stalled the controller again (the
+replica drew 0.008 uW), so the 2 ns cap stays.
 
 4.11 Controller bench released reset before the bias was ready
 ----------------------------------------------------------------

@@ -53,26 +53,26 @@ logic check as not applicable.
 
 The following table gives the figures of the specification's rows, from the
 sign-off run `signoff run signoff/roltrip.toml` inside `.ci/run` on a clean
-clone of commit a474359. Every whole-macro bench simulates the drawn slice
+clone of commit 63aa695. Every whole-macro bench simulates the drawn slice
 from its finger-merged extraction, and every other block as transistors from
 its sheet. Each figure is the worst over the three corners (tt, slow_cold,
 fast_hot) and the conditions of its row, unless the row names one corner.
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| efficiency_typ | at least 60 % | 61.4 % | tt | typ bench, extracted slice |
-| efficiency | at least 50 % | 59.4 % | fast_hot | typ bench, extracted slice |
-| efficiency_extracted (stretch) | at least 66 % | 61.4 %, unmet | tt | typ bench, extracted slice |
-| cell_power_full | at least 90 % | 95.2 % | tt, skew +3, 0.85 V | step bench, extracted slice |
+| efficiency_typ | at least 60 % | 61.3 % | tt | typ bench, extracted slice |
+| efficiency | at least 50 % | 59.3 % | fast_hot | typ bench, extracted slice |
+| efficiency_extracted (stretch) | at least 66 % | 61.3 %, unmet | tt | typ bench, extracted slice |
+| cell_power_full | at least 90 % | 95.3 % | tt, skew +3, 0.85 V | step bench, extracted slice |
 | cell_power_dim | at least 90 % | 99.1 % | fast_hot, skew +3, 0.85 V | step bench, extracted slice |
-| cold_start | at most 100 us | 35.8 us | slow_cold | coldstart bench, extracted slice |
-| cold_start_dim (stretch) | at most 100 us | 45.8 us | slow_cold | coldstart bench, extracted slice |
-| bias_startup | at most 20 us | 3.84 us | slow_cold | coldstart bench, extracted slice |
+| cold_start | at most 100 us | 36.2 us | slow_cold | coldstart bench, extracted slice |
+| cold_start_dim (stretch) | at most 100 us | 45.9 us | slow_cold | coldstart bench, extracted slice |
+| bias_startup | at most 20 us | 3.67 us | slow_cold | coldstart bench, extracted slice |
 | bias_stability | at most 0.8 | 0.495 | slow_cold | bias bench, schematic |
-| wake | at most 50 us | 17.2 us | slow_cold, full light | wake bench, extracted slice |
+| wake | at most 50 us | 16.9 us | slow_cold, full light | wake bench, extracted slice |
 | drain_dark | at most 5 uA | 3.30 uA | fast_hot | drain bench, extracted slice |
-| drain_pd | at most 5 uA | 3.58 uA | fast_hot | drain bench, extracted slice |
-| control_power | at most 70 uW | 65.4 uW | tt | typ bench, extracted slice |
+| drain_pd | at most 5 uA | 3.60 uA | fast_hot | drain bench, extracted slice |
+| control_power | at most 70 uW | 66.1 uW | tt | typ bench, extracted slice |
 | model_agreement | at most 3 points | not measured, the model is not written yet | | |
 
 The step rows run at a skew of three times CM's whole input-referred sigma
@@ -85,28 +85,31 @@ from the same run, and charge_reuse from the run of signoff/pwr_slice.toml.
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| charge_reuse, bottom-plate loss shared over not shared | at most 0.6 | 0.558 | slow_cold | slice bench, extracted slice |
-| drain_dim, light 0.1 to 0.25, storage 0.85 and 0.95 V | at most 5 uA | 4.60 uA (-82.2 uA where 25 % light enables at 0.85 V) | fast_hot, 0.25, 0.95 V | drain bench, extracted slice |
-| eff_dim, efficiency after the step to 30 % light | at least 55 % | 48.3 %, unmet | slow_cold, skew -3, 0.85 V | step bench, extracted slice |
+| charge_reuse, bottom-plate loss shared over not shared | at most 0.6 | 0.559 | slow_cold | slice bench, extracted slice |
+| drain_dim, light 0.1 to 0.25, storage 0.85 and 0.95 V | at most 5 uA | 4.59 uA (-53.2 uA where 25 % light enables at 0.85 V) | fast_hot, 0.25, 0.95 V | drain bench, extracted slice |
+| eff_dim, efficiency after the step to 30 % light | at least 55 % | 56.5 % | fast_hot, skew -3, 0.95 V | step bench, extracted slice |
 | cmp_offset, CM at 3 sigma | at most 6 mV | 5.06 mV | tt | offset bench, schematic |
-| vloc_limit_typ | at most 1.8 V | 1.752 V | slow_cold | typ bench, extracted slice |
-| vloc_limit_cold | at most 1.8 V | 1.727 V | slow_cold | coldstart bench, extracted slice |
-| vloc_limit_wake | at most 1.8 V | 1.729 V | slow_cold, full light | wake bench, extracted slice |
+| vloc_limit_typ | at most 1.8 V | 1.753 V | slow_cold | typ bench, extracted slice |
+| vloc_limit_cold | at most 1.8 V | 1.736 V | slow_cold | coldstart bench, extracted slice |
+| vloc_limit_wake | at most 1.8 V | 1.738 V | slow_cold, full light | wake bench, extracted slice |
 | check_delay, 95 % check through its dividers | at most 60 ns | 54.4 ns | slow_cold | cmp bench, schematic |
-| dead_time | at least 2 ns | 3.02 ns | fast_hot | controller bench, schematic |
+| dead_time | at least 2 ns | 2.98 ns | fast_hot | controller bench, schematic |
 | backup_well, forward bias | at most 0.3 V | 0.199 V | slow_cold | startup bench, schematic |
 
 The drawn slice passes its own sign-off (SIGNOFF PASS: DRC with zero errors
 in KLayout and Magic, LVS match, charge_reuse, and the planted layout fault
 caught by LVS). At tt and full light the typ bench shows a mean cell voltage
 of 415 mV (the maximum-power point is at 403 mV), 51 mV of ripple, a
-switching rate of 1.95 MHz and VLOC at 1.11 V. At fast_hot it runs at
-2.29 MHz with 49.7 mV of ripple. The control power at tt splits into 38.9 uW
+switching rate of 1.94 MHz and VLOC at 1.11 V. At fast_hot it runs at
+2.28 MHz with 49.9 mV of ripple. The control power at tt splits into 39.4 uW
 for the replica (its whole input, including the high-side gates it drives),
-13.4 uW for the comparators, 8.1 uW for the controller, 2.6 uW for the bias,
+13.4 uW for the comparators, 8.4 uW for the controller, 2.6 uW for the bias,
 2.0 uW for the sense dividers and 0.3 uW for the start-up block. The drawn
 slice costs about 4 points of efficiency against its sheet with well diodes
-(65.4 % at tt), mostly in the bottom plates' wells. The bias start is read on
+(65.4 % at tt), mostly in the bottom plates' wells. The extraction is
+capacitance only; with the wiring resistance estimated by hand in series the
+slice bench at tt reads 464.5 against 310.1 ohm, so every whole-macro figure
+here is optimistic by that much (open item slice-wiring). The bias start is read on
 the enable comparator's trickle line. Further block figures are in
 doc/measurements.rst.
 
@@ -164,15 +167,44 @@ to 11 CPU seconds per simulated microsecond at tt while it switches at full
 light with the drawn slice's finger-merged extraction (typ bench), against
 7 to 8 s on the sheet.
 
-On a clean clone of commit a474359 with an empty HOME, `.ci/run` took 2843 s
-of wall time on an 8-core machine, against the 45 minutes of its budget. The
-two sign-off runs go side by side. The slice's own run took DRC 922 s,
-extraction 497 s, LVS 520 s and its planted fault 589 s, and ended in
-SIGNOFF PASS. The macro's run extracts the slice again before its
-whole-macro benches start, so its spec check took 2636 s, of which the step
-bench's twelve runs of 95 us take most; its planted fault took 102 s, and it
-ended in SIGNOFF OPEN. The run before the capacitor units lost part of their
-contacts (commit 0331aed) took 5028 s.
+On a clean clone of commit 63aa695 with an empty HOME, `.ci/run` took 3049 s
+of wall time on an 8-core machine, against the 45 minutes of its budget, and
+exited 0. The two sign-off runs go side by side, and the tests run beside
+them. The slice's own run took DRC 198 s, extraction 76 s, LVS 83 s, its row
+137 s and its planted fault 165 s, and ended in SIGNOFF PASS. The macro's run
+extracted the slice in 70 s, its spec check took 2873 s and its planted fault
+117 s, and it ended in SIGNOFF OPEN. The machine was slower that evening than
+in the CI run on commit a474359 (2843 s): the same typ deck of that run at
+tt, alone on the idle machine, took 280 s in the afternoon and 591 s after
+this CI run, and the unchanged drain bench took 1431 CPU s against 697.
+
+The following table gives each bench's CPU time in the macro's run, the sum
+of its runs' elapsed times (one ngspice thread a run, eight runs side by
+side), against the CI run on commit a474359.
+
+| Bench | Runs | CPU s, 63aa695 | CPU s, a474359 | Longest run, s |
+|---|---|---|---|---|
+| step | 12 | 12162 | 7114 | 1240 |
+| coldstart | 6 | 2819 | 3491 | 649 |
+| typ | 3 | 2219 | 1157 | 887 |
+| drain | 27 | 1431 | 697 | 118 |
+| wake | 6 | 1326 | 2205 | 320 |
+| offset | 30 | 1275 | 1538 | 52 |
+| controller | 3 | 345 | 297 | 117 |
+| slice | 3 | 118 | 96 | 41 |
+| cmp | 3 | 74 | 61 | 25 |
+| bias | 3 | 44 | 30 | 16 |
+| startup | 3 | 20 | 17 | 7 |
+| all | 99 | 21833 | 16703 | |
+
+The cold-start and wake benches now stop once their figures are decided
+(4145 against 5696 CPU s for their twelve runs on the slower machine; the
+cold start at tt took 183 s against 1030 s for the old deck in `signoff sim`
+runs side by side), the offset bench paces CE's sweep by the pilot's
+headroom, and the drawn slice's Magic checks (DRC, extraction, LVS and the
+planted fault) fell from 2528 to 522 s, so the macro's benches start about
+7 minutes earlier. The step bench's twelve runs of 95 us
+remain the longest part.
 
 ## History
 
