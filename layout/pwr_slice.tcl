@@ -174,25 +174,35 @@ set series {m2A m3A m5A m6A m7A m2B m3B m5B m6B m7B mSH}
 
 # ---------------------------------------------------------------- generated cell geometry
 
-# Read a generated cell back from its .mag file: the source and drain
-# columns, the gate contacts and the guard ring's bottom metal.
-proc geometry {def w} {
+# Rectangles of a generated cell's .mag file by layer, and its bbox.
+proc magrects {def} {
     set layer ""
-    set m1 {}
-    set pc {}
-    set columns {}
-    set bbox {}
+    set rects [dict create bbox {}]
     set file [open $def.mag]
     foreach line [split [read $file] "\n"] {
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
-            if {$layer eq "metal1"} { lappend m1 [list $x0 $y0 $x1 $y1] }
-            if {$layer eq "polycont"} { lappend pc [list $x0 $y0 $x1 $y1] }
-            if {$layer in {ndiffc pdiffc}} { lappend columns [list $x0 $y0 $x1 $y1] }
+            dict lappend rects $layer [list $x0 $y0 $x1 $y1]
         }
-        if {[regexp {^string FIXED_BBOX (.*)} $line -> values]} { set bbox $values }
+        if {[regexp {^string FIXED_BBOX (.*)} $line -> values]} { dict set rects bbox $values }
     }
     close $file
+    return $rects
+}
+
+proc maglayer {rects name} {
+    if {[dict exists $rects $name]} { return [dict get $rects $name] }
+    return {}
+}
+
+# Read a generated cell back from its .mag file: the source and drain
+# columns, the gate contacts and the guard ring's bottom metal.
+proc geometry {def w} {
+    set rects [magrects $def]
+    set m1 [maglayer $rects metal1]
+    set pc [maglayer $rects polycont]
+    set columns [concat [maglayer $rects ndiffc] [maglayer $rects pdiffc]]
+    set bbox [dict get $rects bbox]
 
     set columns [lsort -integer -index 0 $columns]
     set bottom [lindex [lsort -integer -index 1 $columns] 0 1]
@@ -214,18 +224,9 @@ proc geometry {def w} {
 set tapped {}
 
 proc taprows {def} {
-    set layer ""
-    set gates {}
-    set taps {}
-    set file [open $def.mag]
-    foreach line [split [read $file] "\n"] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
-            if {$layer eq "pmos"} { lappend gates [list $x0 $y0 $x1 $y1] }
-            if {$layer eq "nsubdiff"} { lappend taps [list $x0 $y0 $x1 $y1] }
-        }
-    }
-    close $file
+    set rects [magrects $def]
+    set gates [maglayer $rects pmos]
+    set taps [maglayer $rects nsubdiff]
     set ytop [lindex [lsort -integer -index 3 $taps] end 3]
     set ybot [lindex [lsort -integer -index 1 $taps] 0 1]
     set xl [lindex [lsort -integer -index 0 $taps] 0 0]
@@ -560,20 +561,17 @@ proc mim {name w x y} {
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $w wmax 300 lmax 300 ccov 1
     set def [instance list celldef $name]
     writeall force $def
-    set file [open $def.mag]
-    set layer ""
+    set rects [magrects $def]
+    set bbox [dict get $rects bbox]
+
+    # the top plate is the contact, the metal 4 strip at the edge is the bottom plate
     set best 0
     set top {}
-    foreach line [split [read $file] "\n"] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^string FIXED_BBOX (.*)} $line -> bbox]} continue
-        # the top plate is the contact, the metal 4 strip at the edge is the bottom plate
-        if {$layer eq "mimcapcontact" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
-            set area [expr {($x1 - $x0) * ($y1 - $y0)}]
-            if {$area > $best} { set best $area; set top [list $x0 $y0 $x1 $y1] }
-        }
+    foreach r [maglayer $rects mimcapcontact] {
+        lassign $r x0 y0 x1 y1
+        set area [expr {($x1 - $x0) * ($y1 - $y0)}]
+        if {$area > $best} { set best $area; set top $r }
     }
-    close $file
     lassign $bbox bx0 by0
     set dx [expr {$x - $bx0}]
     set dy [expr {$y - $by0}]

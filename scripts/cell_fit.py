@@ -298,7 +298,7 @@ def load(path):
 #  ngspice check
 # ------------------------------------------------------------------------
 
-def spice_sweep(spice_path, cell="acell", light=1.0, temp=25.0, stop=0.8, step=0.25e-3):
+def dc_wave(spice_path, title, circuit, sweep, vector):
     if shutil.which("ngspice") is None:
         raise FitError("ngspice is not on PATH")
     if not os.path.isfile(spice_path):
@@ -308,18 +308,15 @@ def spice_sweep(spice_path, cell="acell", light=1.0, temp=25.0, stop=0.8, step=0
         wave = os.path.join(folder, "sweep.txt")
         with open(deck, "w") as handle:
             handle.write("\n".join([
-                "cell sweep",
+                title,
                 f".include {os.path.abspath(spice_path)}",
-                f".temp {temp}",
-                f"Vlight  lt  0  {light}",
-                "Vload   p   0  0",
-                f"Xcell   p   0  lt  {cell}",
+                *circuit,
                 ".control",
-                f"dc vload 0 {stop} {step}",
-                "let icell = i(vload)",
+                f"dc {sweep}",
+                f"let out = {vector}",
                 "set wr_singlescale",
                 "set wr_vecnames",
-                f"wrdata {wave} icell",
+                f"wrdata {wave} out",
                 ".endc",
                 ".end",
                 "",
@@ -327,8 +324,17 @@ def spice_sweep(spice_path, cell="acell", light=1.0, temp=25.0, stop=0.8, step=0
         run = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=folder)
         if run.returncode != 0 or not os.path.isfile(wave):
             raise FitError(f"ngspice failed on {spice_path}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-        data = np.loadtxt(wave, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != 2 or len(data) < 10 or not np.all(np.isfinite(data)):
+        return np.loadtxt(wave, skiprows=1, ndmin=2)
+
+
+def spice_sweep(spice_path, cell="acell", light=1.0, temp=25.0, stop=0.8, step=0.25e-3):
+    data = dc_wave(spice_path, "cell sweep", [
+        f".temp {temp}",
+        f"Vlight  lt  0  {light}",
+        "Vload   p   0  0",
+        f"Xcell   p   0  lt  {cell}",
+    ], f"vload 0 {stop} {step}", "i(vload)")
+    if data.shape[1] != 2 or len(data) < 10 or not np.all(np.isfinite(data)):
         raise FitError("ngspice sweep output is garbled")
     voltage, current = data[:, 0], data[:, 1]
     crossing = np.nonzero((current[:-1] > 0) & (current[1:] <= 0))[0]
@@ -342,38 +348,14 @@ def spice_sweep(spice_path, cell="acell", light=1.0, temp=25.0, stop=0.8, step=0
 
 
 def spice_pmax(spice_path, lights, cell="acell_pmax", step=1e-4):
-    if shutil.which("ngspice") is None:
-        raise FitError("ngspice is not on PATH")
-    if not os.path.isfile(spice_path):
-        raise FitError(f"{spice_path} is missing")
-    lights = [float(light) for light in lights]
-    with tempfile.TemporaryDirectory() as folder:
-        deck = os.path.join(folder, "pmax.sp")
-        wave = os.path.join(folder, "pmax.txt")
-        with open(deck, "w") as handle:
-            handle.write("\n".join([
-                "cell maximum power table",
-                f".include {os.path.abspath(spice_path)}",
-                "Vlight  lt  0  0",
-                f"Xpmax   m   0  lt  {cell}",
-                "Rload   m   0  1e6",
-                ".control",
-                f"dc vlight 0 1 {step}",
-                "let pmax = v(m)",
-                "set wr_singlescale",
-                "set wr_vecnames",
-                f"wrdata {wave} pmax",
-                ".endc",
-                ".end",
-                "",
-            ]))
-        run = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=folder)
-        if run.returncode != 0 or not os.path.isfile(wave):
-            raise FitError(f"ngspice failed on {spice_path}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-        data = np.loadtxt(wave, skiprows=1, ndmin=2)
+    data = dc_wave(spice_path, "cell maximum power table", [
+        "Vlight  lt  0  0",
+        f"Xpmax   m   0  lt  {cell}",
+        "Rload   m   0  1e6",
+    ], f"vlight 0 1 {step}", "v(m)")
     if data.shape[1] != 2 or not np.all(np.isfinite(data)):
         raise FitError("ngspice power table output is garbled")
-    return [float(np.interp(light, data[:, 0], data[:, 1])) for light in lights]
+    return [float(np.interp(float(light), data[:, 0], data[:, 1])) for light in lights]
 
 
 def verify(spice_path, params):
