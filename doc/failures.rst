@@ -633,6 +633,15 @@ message, from the operating point's gmin stepping, in place of the pause;
 the wave is whole up to the stop and its figures equal those of the full
 run (wake, tt, full light: 5.997 us and 1.6639 V on both).
 
+4.17 Earlier step with VR preset, not kept
+------------------------------------------
+
+To shorten the step bench by 10 us, its step moved from 35 to 25 us and the
+full-light window to 12 to 25 us, with VR preset to its full-light level.
+At slow_cold, skew -3, 0.85 V cell_power_full then read 73.6 % (step bench,
+extracted slice), because the first P1 still came at 12.8 us: the wake is
+set by the bias and the replica's start, not by VR's settling. Not kept.
+
 5 Drawn slice
 =============
 
