@@ -5,8 +5,8 @@ drain -- storage current in the dark, dim light and power-down
 
 .param light   = 0
 .param pd      = 0
-.csparam tstop = 20u
-.csparam tfrom = 10u
+.csparam tstop = 40u
+.csparam tfrom = 30u
 
 * ---------------------------------------------------------------- cell, pilot, storage
 Vlight lightnode 0 dc {light}
@@ -28,7 +28,10 @@ option klu
 save v(cellnode) i(vstor) v(xtop.p1) v(xtop.vloc)
 tran 2n $&tstop 0 5n
 
-* idle currents from a transient, the operating point can leave latches undecided
+* Idle currents come from a transient, because the operating point can
+* leave latches undecided. Where the light enables the macro, its start
+* draws from storage for a few microseconds (CE trips at up to 17 us at
+* fast_hot, 25 % light, 0.85 V), so the window opens at 30 us.
 meas tran istor avg i(vstor) from=$&tfrom to=$&tstop
 meas tran p1max max v(xtop.p1) from=$&tfrom to=$&tstop
 meas tran vloc avg v(xtop.vloc) from=$&tfrom to=$&tstop

@@ -642,6 +642,23 @@ At slow_cold, skew -3, 0.85 V cell_power_full then read 73.6 % (step bench,
 extracted slice), because the first P1 still came at 12.8 us: the wake is
 set by the bias and the replica's start, not by VR's settling. Not kept.
 
+4.18 Drain window inside the start at fast_hot
+----------------------------------------------
+
+In the CI run on commit 268f7d5 drain_dim read 15.955 uA at fast_hot, 25 %
+light, 0.85 V, a point where the light enables the macro. CE tripped at
+about 17 us there, and the replica's start and the first cycles of the main
+stage drew up to 600 uA from storage before 20 us, inside the window of 10 to
+20 us. A run of 40 us (drain bench, extracted slice) showed the macro charging
+storage from 26 us on, at 110 to 140 uA. The same point had read -53.2 uA in
+the run on 63aa695, where CE tripped earlier, so the figure hung on the
+enable's timing. Fix: the bench runs 40 us and reads 30 to 40 us. Then fast_hot
+gives -138.07 uA at 0.85 V and 4.601 uA at 0.95 V with 25 % light, and
+4.2564 and 4.6518 uA at 20 % light. tt gives -36.218 and 1.0512 uA and
+slow_cold 0.73217 and 0.50479 uA at 25 % light (0.85 and 0.95 V). At
+slow_cold and 0.85 V the run still reads the macro before its start
+(section 4.7).
+
 5 Drawn slice
 =============
 
