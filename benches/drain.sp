@@ -6,7 +6,6 @@ drain -- storage current in the dark, dim light and power-down
 .param light   = 0
 .param pd      = 0
 .csparam tstop = 40u
-.csparam tfrom = 30u
 
 * ---------------------------------------------------------------- cell, pilot, storage
 Vlight lightnode 0 dc {light}
@@ -22,22 +21,32 @@ Rpd pdsrc pdnode 1k
 .include spice/roltrip.spice
 Xtop cellnode pilotnode stornode 0 pdnode roltrip
 
+* ---------------------------------------------------------------- enable seen
+* enseen latches once ENC rises, and stopnode ends an idle run at tidle
+.param tidle = 20u
+Bseen 0 enseen i = (v(xtop.enc) > 0.5*v(storsrc) && v(enseen) < 1) ? 1m : 0
+Cseen enseen 0 1n
+Rseen enseen 0 1G
+Bstop stopnode 0 v = (time > {tidle} && v(enseen) < 0.5) ? 1 : 0
+
 .control
 set num_threads=1
 option klu
-save v(cellnode) i(vstor) v(xtop.p1) v(xtop.vloc)
+save v(cellnode) i(vstor) v(xtop.p1) v(xtop.vloc) v(stopnode)
+stop when v(stopnode) > 0.5
 tran 2n $&tstop 0 5n
 
-* Idle currents come from a transient, because the operating point can
-* leave latches undecided. Where the light enables the macro, its start
-* draws from storage for a few microseconds (CE trips at up to 17 us at
-* fast_hot, 25 % light, 0.85 V), so the window opens at 30 us.
-meas tran istor avg i(vstor) from=$&tfrom to=$&tstop
-meas tran p1max max v(xtop.p1) from=$&tfrom to=$&tstop
-meas tran vloc avg v(xtop.vloc) from=$&tfrom to=$&tstop
+* the last 10 us of an idle run, or of the full run once ENC has risen
+let tend = time[length(time)-1]
+let tstart = tend - 10u
+meas tran istor avg i(vstor) from=$&tstart to=$&tend
+meas tran p1max max v(xtop.p1) from=$&tstart to=$&tend
+meas tran vloc avg v(xtop.vloc) from=$&tstart to=$&tend
 let idrain = -istor*1e6
+let tendus = tend*1e6
 echo "i_stor_ua = $&idrain"
 echo "p1_max_v = $&p1max"
 echo "vloc_idle_v = $&vloc"
+echo "t_end_us = $&tendus"
 .endc
 .end

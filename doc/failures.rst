@@ -652,11 +652,15 @@ stage drew up to 600 uA from storage before 20 us, inside the window of 10 to
 20 us. A run of 40 us (drain bench, extracted slice) showed the macro charging
 storage from 26 us on, at 110 to 140 uA. The same point had read -53.2 uA in
 the run on 63aa695, where CE tripped earlier, so the figure hung on the
-enable's timing. Fix: the bench runs 40 us and reads 30 to 40 us. Then fast_hot
-gives -138.07 uA at 0.85 V and 4.601 uA at 0.95 V with 25 % light, and
-4.2564 and 4.6518 uA at 20 % light. tt gives -36.218 and 1.0512 uA and
-slow_cold 0.73217 and 0.50479 uA at 25 % light (0.85 and 0.95 V). At
-slow_cold and 0.85 V the run still reads the macro before its start
+enable's timing. Fix: a run in which ENC has risen by 20 us goes on to 40 us
+and reads 30 to 40 us, and an idle run stops at 20 us and reads 10 to 20 us as
+before, which keeps the bench's CPU time near its old value. Runs of 40 us
+read from 30 us on gave at fast_hot -138.07 uA at 0.85 V and 4.601 uA at
+0.95 V with 25 % light, and 4.2564 and 4.6518 uA at 20 % light, at tt
+-36.218 and 1.0512 uA and at slow_cold 0.73217 and 0.50479 uA with 25 %
+light (0.85 and 0.95 V). The bench as kept gives -138.24 uA at fast_hot, 25 %
+light, 0.85 V (run to 40 us) and 4.2501 uA at 20 % light (stopped at 20 us).
+At slow_cold and 0.85 V the run still reads the macro before its start
 (section 4.7).
 
 5 Drawn slice
