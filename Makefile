@@ -58,3 +58,23 @@ extract: layout netlist
 
 layout-png: layout
 	$(PYTHON) scripts/layout_png.py
+
+# real-number model
+.PHONY: model model-sweep model-pv model-profiles
+
+MODEL_SRC    := $(wildcard model/*.sv)
+MODEL_BIN    := build/model/Vroltrip_model
+MODEL_PARAMS ?= model/tt.params
+VERILATOR    ?= verilator
+VFLAGS       := --binary -j 2 --quiet-stats -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL
+
+$(MODEL_BIN): $(MODEL_SRC)
+	mkdir -p build/model
+	$(VERILATOR) $(VFLAGS) --top-module roltrip_model -Mdir build/model \
+	  $(MODEL_SRC) >build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
+
+model: $(MODEL_BIN)
+	$(MODEL_BIN) +params=$(MODEL_PARAMS) +mode=op +light=1.0 +vstor=0.95 +verilator+quiet
+
+model-sweep model-pv model-profiles: $(MODEL_BIN)
+	$(PYTHON) scripts/model_records.py $(@:model-%=%) --model $(MODEL_BIN)
