@@ -128,6 +128,8 @@ module roltrip_model;
 
     fd  = open_out();
     voc = macro.main_cell.open_circuit(light);
+    $fdisplay(fd, "# written by model/roltrip_model.sv, mode pv, light %g, parameters %s",
+              light, params_path);
     $fdisplay(fd, "kind,vcell_v,i_cell_ma,p_cell_uw");
     for (int i = 0; i < PV_POINTS; i++) begin
       volts = voc * i / (PV_POINTS - 1);
@@ -245,6 +247,8 @@ module roltrip_model;
       macro.step(STEP_S, profile_light[0], vstor, profile_pd[0] != 0);
 
     fd = open_out();
+    $fdisplay(fd, "# written by model/roltrip_model.sv, mode profile, %s, storage %g V, parameters %s",
+              profile_path, vstor, params_path);
     $fdisplay(fd, "time_us,light,state,vcell_v,period_ns,p_cell_uw,p_mpp_uw,cell_pct,p_stor_uw,stor_pct");
     index = 0;
     count = 0;

@@ -76,7 +76,10 @@ def parse_figures(text, required=()):
 def run_model(model, params, mode, required=(), **plusargs):
     command = [model, f"+params={params}", f"+mode={mode}", "+verilator+quiet"]
     command += [f"+{key}={value}" for key, value in plusargs.items()]
-    result = subprocess.run(command, capture_output=True, text=True)
+    try:
+        result = subprocess.run(command, capture_output=True, text=True)
+    except OSError as error:
+        raise RecordError(f"cannot run {model}: {error}") from None
     if result.returncode != 0:
         lines = (result.stdout + result.stderr).strip().splitlines()
         reason = next((line for line in lines if "%Fatal" in line), lines[-1] if lines else "")
@@ -139,7 +142,7 @@ def read_profile_csv(path):
     if not os.path.isfile(path):
         raise RecordError(f"{path} is missing")
     with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
+        reader = csv.DictReader(line for line in handle if not line.startswith("#"))
         if reader.fieldnames is None or any(c not in reader.fieldnames for c in PROFILE_COLUMNS):
             raise RecordError(f"{path}: header {reader.fieldnames} lacks {PROFILE_COLUMNS}")
         rows = []
@@ -210,7 +213,9 @@ def difference(model, transistors):
 # ------------------------------------------------------------------------
 
 def write_summary(path, lines):
+    record = os.path.splitext(os.path.basename(path))[0].replace("model_", "")
     with open(path, "w") as handle:
+        handle.write(f"Written by scripts/model_records.py {record} (make model-{record}).\n\n")
         handle.write("\n".join(lines) + "\n")
 
 
@@ -248,7 +253,16 @@ def record_sweep(model):
     lines += ["", f"Points: {len(rows)}, failed: {len(failures)}."]
     lines += [f"  failed: {failure}" for failure in failures]
     if missing:
-        lines += [f"Parameter files missing: {', '.join(f'model/{c}.params' for c in missing)}."]
+        lines += [f"Parameter files missing: {', '.join(f'model/{c}.params' for c in missing)}. "
+                  "These corners were not swept."]
+    done = [row for row in rows if row[3] == "ok"]
+    if done:
+        cell = header.index("cell_pct")
+        eff = header.index("eff_model_pct")
+        low = min(done, key=lambda row: float(row[cell]))
+        lines += [f"Lowest cell power {float(low[cell]):.2f} % of maximum ({low[0]}, {low[1]} V, "
+                  f"light {low[2]}); efficiency {min(float(r[eff]) for r in done):.2f} to "
+                  f"{max(float(r[eff]) for r in done):.2f} %."]
     if typ is not None:
         lines += ["", f"tt, full light, 0.95 V: model {typ:.2f} %, transistors {TYP_EFFICIENCY} % "
                       f"(typ bench, extracted slice), difference {difference(typ, TYP_EFFICIENCY):+.2f} points."]
