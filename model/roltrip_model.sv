@@ -221,6 +221,10 @@ module roltrip_model;
     return pmax_table[index] + share * (pmax_table[index + 1] - pmax_table[index]);
   endfunction
 
+  function automatic string ratio_text(input real part, input real whole);
+    return (whole > 0.0) ? $sformatf("%.6g", 100.0 * part / whole) : "nan";
+  endfunction
+
   task automatic profile_run();
     int  fd, index, total_steps, sample_steps, count, state_now;
     real sample_us, level, vmp, pmp, time_s;
@@ -270,14 +274,15 @@ module roltrip_model;
       sum_p_stor += macro.p_stor_w;
       count++;
 
+      // Ratios to the maximum are written as nan in the dark.
       if (count == sample_steps) begin
         state_now = macro.control.state;
-        $fdisplay(fd, "%.6g,%.6g,%0d,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g",
+        $fdisplay(fd, "%.6g,%.6g,%0d,%.6g,%.6g,%.6g,%.6g,%s,%.6g,%s",
                   (time_s + STEP_S - 0.5 * count * STEP_S) * 1e6, sum_light / count,
                   state_now, sum_v / count, sum_period / count * 1e9,
                   sum_p_cell / count * 1e6, sum_p_mpp / count * 1e6,
-                  100.0 * sum_p_cell / sum_p_mpp, sum_p_stor / count * 1e6,
-                  100.0 * sum_p_stor / sum_p_mpp);
+                  ratio_text(sum_p_cell, sum_p_mpp), sum_p_stor / count * 1e6,
+                  ratio_text(sum_p_stor, sum_p_mpp));
         e_cell += sum_p_cell * STEP_S;
         e_mpp  += sum_p_mpp * STEP_S;
         e_stor += sum_p_stor * STEP_S;

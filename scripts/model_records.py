@@ -30,10 +30,11 @@ STEP_DELAY_US = 50.0
 POWER_TARGET  = 90.0
 
 # Transistor figures (README, Results): typ bench at tt, full light, 0.95 V,
-# and the worst eff_dim and cell_power_dim over corners and skews.
+# and the worst eff_dim, cell_power_dim and wake over corners and skews.
 TYP_EFFICIENCY = 61.3
 EFF_DIM        = 56.5
 CELL_POWER_DIM = 99.1
+WAKE_US        = 16.9
 
 OP_FIGURES = ("vcell_v", "period_ns", "p_cell_uw", "p_mpp_uw", "cell_pct",
               "p_stor_uw", "eff_model_pct")
@@ -122,10 +123,17 @@ def flicker_profile(points=400, stop=20e-3, depth=0.2, mains=50.0):
     return rows
 
 
+def wake_profile():
+    """Full light with power-down from 2 to 3 ms and darkness from 6 to 7 ms."""
+    return [(0.0, 1.0, 0), (2e-3, 1.0, 1), (3e-3, 1.0, 0), (6e-3, 1.0, 0),
+            (6.001e-3, 0.0, 0), (7e-3, 0.0, 0), (7.001e-3, 1.0, 0), (10e-3, 1.0, 0)]
+
+
 PROFILES = {
     "step":    (step_profile, 10.0, "100 % light, 30 % from 2 to 7 ms, 1 us edges"),
     "ramp":    (ramp_profile, 10.0, "30 % light, ramp to 100 % from 1 to 6 ms"),
     "flicker": (flicker_profile, 20.0, "100 % light less 20 % of a rectified 50 Hz sine (100 Hz)"),
+    "wake":    (wake_profile, 5.0, "100 % light, power-down from 2 to 3 ms, dark from 6 to 7 ms"),
 }
 
 
@@ -148,9 +156,15 @@ def read_profile_csv(path):
         rows = []
         for number, row in enumerate(reader, start=2):
             try:
-                rows.append({name: float(row[name]) for name in PROFILE_COLUMNS})
+                values = {name: float(row[name]) for name in PROFILE_COLUMNS}
             except (TypeError, ValueError):
                 raise RecordError(f"{path}:{number}: unreadable row {row}") from None
+            # ratios to the maximum are nan only in the dark
+            finite = [name for name in PROFILE_COLUMNS
+                      if values["p_mpp_uw"] > 0 or name not in ("cell_pct", "stor_pct")]
+            if not all(math.isfinite(values[name]) for name in finite):
+                raise RecordError(f"{path}:{number}: value not finite in row {row}")
+            rows.append(values)
     if not rows:
         raise RecordError(f"{path} holds no rows")
     return rows
@@ -314,9 +328,10 @@ def record_profiles(model):
             lines += [f"  failed: {error}", ""]
             ok = False
             continue
+        lit = [row for row in rows if row["p_mpp_uw"] > 0]
         lines.append(f"  cell energy {figures['cell_energy_pct']:.2f} % of maximum, "
                      f"storage energy {figures['eff_profile_pct']:.2f} % of maximum, "
-                     f"lowest sample {min(r['cell_pct'] for r in rows):.2f} % cell power")
+                     f"lowest sample {min(r['cell_pct'] for r in lit):.2f} % cell power")
         if name == "step":
             step = step_figures(rows)
             lines.append(f"  {STEP_DELAY_US:.0f} us after the step to 30 %: cell power "
@@ -328,6 +343,14 @@ def record_profiles(model):
             lines.append(f"  transistors (worst over corners and skews, not tt): cell power "
                          f"{CELL_POWER_DIM} %, model {difference(step['cell_pct_after_step'], CELL_POWER_DIM):+.2f} "
                          f"points; eff_dim {EFF_DIM} %, model {difference(step['eff_dim_pct'], EFF_DIM):+.2f} points")
+        if name == "wake":
+            release = recovery_us(rows, 3000.0, 6000.0)
+            relit = recovery_us(rows, 7000.0, rows[-1]["time_us"] + 1.0)
+            lines.append(f"  cell power at or above {POWER_TARGET:.0f} % from {release:.1f} us after "
+                         f"power-down is released and {relit:.1f} us after the light returns "
+                         f"(5 us samples)")
+            lines.append(f"  transistors (worst, slow_cold): wake {WAKE_US} us, "
+                         f"model {difference(release, WAKE_US):+.1f} us")
         lines.append("")
     write_summary(os.path.join(RECORDS, "model_profiles.txt"), lines)
     return ok

@@ -164,3 +164,16 @@ def test_profile_csv_garbled_row_fails(tmp_path):
 def test_profile_csv_missing_file_fails(tmp_path):
     with pytest.raises(records.RecordError, match="missing"):
         records.read_profile_csv(str(tmp_path / "none.csv"))
+
+
+def test_profile_csv_nan_only_in_the_dark(tmp_path):
+    header = ",".join(records.PROFILE_COLUMNS)
+    dark = "5,0,0,0,515.5,0,0,nan,-0.31,nan"
+    lit = "15,1,4,0.415,515.5,1770.8,1775,nan,1089.9,nan"
+    path = tmp_path / "dark.csv"
+    path.write_text(header + "\n" + dark + "\n")
+    rows = records.read_profile_csv(str(path))
+    assert rows[0]["p_stor_uw"] == pytest.approx(-0.31)
+    path.write_text(header + "\n" + dark + "\n" + lit + "\n")
+    with pytest.raises(records.RecordError, match="not finite"):
+        records.read_profile_csv(str(path))
