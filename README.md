@@ -143,8 +143,166 @@ built, and the rows listed there are unmet.
 | `make layout` | draws the slice in Magic from the kit's generators into build/layout, with its finger-merged extraction |
 | `make extract` | extracts the drawn slice and matches it to its schematic (signoff/pwr_slice.toml) |
 | `make layout-png` | writes doc/pwr_slice_layout.png from the drawn slice |
-| `make test` | pytest: cell fit, measurement scripts, DC path count |
+| `make test` | pytest: cell fit, measurement scripts, DC path count, model record driver |
+| `make model` | builds the real-number model and prints its operating point at tt, full light, 0.95 V |
+| `make model-sweep`, `model-pv`, `model-profiles` | the model's long records into doc/records |
 | `make signoff` | the whole sign-off run |
+
+## Real-number model
+
+The model in model/ describes the macro in real-number SystemVerilog, one
+module a file, and Verilator builds it into build/model/Vroltrip_model. Time
+advances in explicit steps of 5 ns inside one loop. Each step solves the
+single-diode cell for its current at the cell node's voltage (Newton inside a
+bracket, at most 60 iterations, and a run that does not converge stops),
+integrates the cell node on its decoupling, and draws from it the input
+current of an averaged tripler. The pilot is the same cell at pilot_area, at
+open circuit, so the reference is k_fraction times its Voc.
+
+The tripler delivers (3 Vcell - VSTOR) / (Rout + rstor_ohm) into storage,
+with Rout = sqrt((rssl_ohm_hz / f)^2 + rfsl_ohm^2). Rout therefore falls as
+1/f in the slow-switching limit and settles at rfsl_ohm in the fast one. The
+cell supplies three times the output current, the stage's own loss e_bp_j
+once a cycle and, through the replica, the gate drive e_drive_j once a
+cycle. Both energies are quoted at the cell's full-light maximum-power
+voltage and scale with Vcell squared, because both are charge moved at the
+cell voltage. The control power p_ctrl_w is drawn from storage while the
+controller runs, and p_idle_w in the other states.
+
+At the end of every cycle the rate loop compares the cycle's mean cell
+voltage with the reference. Below it the period grows by rate_step, at or
+above it the period shrinks by rate_step, always within t_min_s and t_max_s.
+At full light and 0.95 V the period stays at t_min_s, the rate that the 95 %
+checks allow the transistor controller there, and the cell sits above the
+reference.
+
+The start-up states follow the start-up block. The following table gives
+them with the code that the profile records write.
+
+| Code | State | Entered when | Main stage | Replica | From storage |
+|---|---|---|---|---|---|
+| 0 | dark | Voc of the pilot below v_light_v | open | stopped | p_idle_w |
+| 1 | power-down | light, PD high | open | stopped | p_idle_w |
+| 2 | dim | light, PD low, CE low, or t_enable_s not yet over | open | stopped | p_idle_w |
+| 3 | starting | CE high for t_enable_s in dim | open | switching after t_bias_s | p_ctrl_w |
+| 4 | running | t_bias_s + t_vloc_s after starting | switching | switching | p_ctrl_w |
+
+CE is high while 3 k_fraction Vpilot / VSTOR is at or above ce_on_ratio, and
+falls below ce_off_ratio. Losing CE returns the model to dim, and losing
+light or asserting PD takes it to dark or power-down at once.
+
+### Parameters
+
+The parameter file holds one `name = value` line per key in SI units, with
+`#` comments. Every key in the following table must appear exactly once.
+An unknown, missing, repeated or unreadable key stops the run with exit
+code 1, and the code holds no defaults. model/tt.params is the set for tt,
+and its first lines give the bench and run behind every value.
+
+| Key | Unit | Meaning | tt |
+|---|---|---|---|
+| temp_c | C | corner temperature, printed only, since the cell is held at 25 C by thermal_v and the block figures hold the corner | 25 |
+| iph_a | A | cell photocurrent at full light | 6.559e-3 |
+| i0_a | A | diode saturation current | 1.043e-11 |
+| n | | ideality factor | 1.2727 |
+| rs_ohm | ohm | series resistance | 40.53 |
+| rsh_ohm | ohm | shunt resistance | 362.6 |
+| thermal_v | V | thermal voltage of the cell | 0.025693 |
+| pilot_area | | pilot area over the main cell's | 0.01 |
+| k_fraction | | fraction of the pilot's Voc that the loop tracks | 0.62 |
+| rstor_ohm | ohm | series resistance of the storage element | 20 |
+| c_cell_f | F | capacitance on the cell node | 6.92e-9 |
+| rssl_ohm_hz | ohm Hz | slow-switching impedance times the rate, whole stage | 1.945e8 |
+| rfsl_ohm | ohm | fast-switching impedance, whole stage | 208.6 |
+| e_bp_j | J | energy drawn from the cell per cycle beyond three times the output charge (bottom plates, other plate charge, drivers), whole stage | 1.303e-10 |
+| e_drive_j | J | replica input per cycle, including the high-side gates | 1.915e-11 |
+| p_ctrl_w | W | comparators, controller, bias, sense and start-up, from storage | 26.7e-6 |
+| p_idle_w | W | draw from storage in dark, power-down and dim | 0.31e-6 |
+| t_min_s | s | shortest period | 515.5e-9 |
+| t_max_s | s | longest period, set by the timeouts | 4.9e-6 |
+| rate_step | | change of the period per cycle | 0.05 |
+| v_light_v | V | light threshold on the pilot's Voc | 0.371 |
+| ce_on_ratio | | CE rises at this 3 k Vpilot / VSTOR | 1.0853 |
+| ce_off_ratio | | CE falls below this ratio | 1.0643 |
+| t_enable_s | s | CE decision after entering dim | 2.97e-6 |
+| t_bias_s | s | bias ready after CE | 2.37e-6 |
+| t_vloc_s | s | VLOC ready after the bias | 2.14e-6 |
+
+### Running
+
+`make model` builds the model (Verilator with `--binary -j 2`) and prints the
+operating point at tt, full light and 0.95 V from model/tt.params. The
+binary takes its settings as plusargs:
+
+    build/model/Vroltrip_model +params=FILE +mode=op +light=1.0 +vstor=0.95 [+pd=1]
+    build/model/Vroltrip_model +params=FILE +mode=pv +light=0.3 +vstor=0.95 +out=FILE.csv
+    build/model/Vroltrip_model +params=FILE +mode=profile +profile=FILE +vstor=0.95 +out=FILE.csv [+sample_us=10]
+
+The op mode starts dark with the cell node at 0 V, settles for 400 us and
+averages over the next 100 us. It exits with code 1 if the two halves of
+that window differ by more than 2 mV of cell voltage or 0.5 % of the
+maximum power in storage power. It prints `name = number` lines, among them
+vcell_v, vref_v, period_ns, rate_mhz, rout_ohm, p_cell_uw, p_mpp_uw,
+cell_pct, p_bp_uw, p_drive_uw, p_house_uw, p_stor_uw and eff_model_pct
+(storage power over the cell's maximum at that light, both from the model's
+own cell). The pv mode prints the same and writes the cell's current and
+power from 0 V to Voc in 201 points, with rows for the maximum-power point
+and the operating point. A profile file holds `time_s light [pd]` lines
+whose times start at 0 and rise. Light is linear between points and PD holds
+from its point on. The profile run settles at the first point and writes,
+per sample, light, state, cell voltage, period, cell power, maximum power and
+storage power, with the two powers also as percentages of the maximum.
+
+### Records
+
+The records too long for CI are make targets whose results are committed in
+doc/records/, each with a text summary that names the command and the
+parameter file. `make model-sweep` runs the op mode at light 0.3 to 1.0 in
+steps of 0.1 and storage 0.85, 0.90 and 0.95 V, `make model-pv` sweeps the
+cell at full and 30 % light, and `make model-profiles` runs four profiles at
+0.95 V: a step from 100 to 30 % light and back, a ramp from 30 to 100 % over
+5 ms, a 100 Hz flicker of 20 % depth on full light, and a wake profile with
+power-down and darkness. Only model/tt.params exists. Parameter sets for
+slow_cold and fast_hot are missing, because the project holds no cell
+voltage and rate of the whole macro at slow_cold and no split of the
+control power off tt, from which rfsl_ohm, t_min_s and p_ctrl_w are set at
+tt.
+
+The following table compares the model with the transistors where the
+transistors have a figure. The model figures come from `make model-sweep`
+and `make model-profiles` with model/tt.params, as recorded in doc/records,
+and the transistor figures from the Results above (extracted slice).
+
+| Figure | Model, tt | Transistors | Difference |
+|---|---|---|---|
+| efficiency, full light, 0.95 V | 61.40 % | 61.3 % (tt) | +0.10 points |
+| cell power 50 us after the step to 30 % | 100.0 % | 99.1 % (worst, fast_hot, skew +3, 0.85 V) | +0.9 points |
+| efficiency after the step to 30 %, 0.95 V | 64.65 % | 56.5 % (worst, fast_hot, skew -3) | +8.2 points |
+| wake, cell power at 90 % after PD is released | 12.5 us | 16.9 us (worst, slow_cold) | -4.4 us |
+
+At tt and full light the agreement is partly built in. rfsl_ohm and t_min_s
+are set from the typ bench's own operating point (415 mV, 1.94 MHz), so there
+the comparison tests only the loss terms, which come from block benches.
+Three model runs with one value changed each (scratch parameter files, not
+committed) show how much the figure depends on them. With the slice bench's
+Rout (155.0 ohm for two slices at 500 ns, rfsl_ohm 120.7) and the controller
+bench's highest rate (t_min_s 396.8 ns) the model reads 67.54 % at 404.2 mV
+and 1.40 MHz. With t_min_s alone from the controller bench it reads 59.18 %,
+and with e_bp_j from the bottom-plate loss alone (8.20e-11 J) it reads
+64.51 %. The slice bench drives the stage from a stiff source at a fixed
+cycle, and its Rout is 1.49 times lower than the whole macro shows. The
+other three rows compare a tt model with the worst transistor corner and
+skew, because the project holds these figures at tt for neither the step
+nor the wake. The efficiency after the step is 8.2 points higher in the
+model, and its cause was not examined.
+
+The model is not yet a bench of signoff/roltrip.toml, so model_agreement
+stays unmeasured in sign-off, and .ci/run does not install Verilator (the
+model was built here with Verilator 5.046). The model holds no mismatch
+skew, no delay of VR on its divider and no VS filter (it compares the cycle
+mean directly), and the fitted cell's own maximum-power voltage departs from
+0.62 Voc between the two fitted light levels, so the model's cell power is
+96.1 % at 50 % light and 97.6 % at 70 % (model-sweep record).
 
 ## Layout of the repository
 
@@ -153,11 +311,12 @@ built, and the rows listed there are unmet.
 | xschem/ | leaf schematics and symbols |
 | spice/ | top level, cell model (generated by scripts/cell_fit.py), n-well junction model |
 | benches/ | ngspice testbenches |
-| scripts/ | cell fit, measurement, DC path count, layout picture |
+| model/ | real-number SystemVerilog model and its tt parameter file |
+| scripts/ | cell fit, measurement, DC path count, layout picture, model records |
 | layout/ | slice layout script |
 | signoff/ | configuration, locked limits, open items |
 | tests/ | pytest cases; inputs written here are in tests/cases/, planted faults in tests/faults/ |
-| doc/ | measurements, design review, failures, the slice layout's picture |
+| doc/ | measurements, design review, failures, the slice layout's picture, the model's records (doc/records) |
 
 ## Simulation time
 
