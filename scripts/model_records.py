@@ -6,6 +6,7 @@
 
 import argparse
 import csv
+import json
 import math
 import os
 import re
@@ -16,18 +17,20 @@ import sys
 #  Settings
 # ------------------------------------------------------------------------
 
-ROOT          = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-MODEL         = os.path.join("build", "model", "Vroltrip_model")
-RECORDS       = os.path.join("doc", "records")
-PROFILE_DIR   = os.path.join("build", "model", "profiles")
-CORNERS       = ("tt", "slow_cold", "fast_hot")
-SWEEP_LIGHTS  = tuple(round(0.3 + 0.1 * i, 1) for i in range(8))
-SWEEP_STORAGE = (0.85, 0.90, 0.95)
-PV_LIGHTS     = (1.0, 0.3)
-PV_STORAGE    = 0.95
-PROFILE_STOR  = 0.95
-STEP_DELAY_US = 50.0
-POWER_TARGET  = 90.0
+ROOT           = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MODEL          = os.path.join("build", "model", "Vroltrip_model")
+RECORDS        = os.path.join("doc", "records")
+PROFILE_DIR    = os.path.join("build", "model", "profiles")
+CORNERS        = ("tt", "slow_cold", "fast_hot")
+SWEEP_LIGHTS   = tuple(round(0.3 + 0.1 * i, 1) for i in range(8))
+SWEEP_STORAGE  = (0.85, 0.90, 0.95)
+PV_LIGHTS      = (1.0, 0.3)
+PV_STORAGE     = 0.95
+PROFILE_STOR   = 0.95
+STEP_DELAY_US  = 50.0
+POWER_TARGET   = 90.0
+CELL_JSON      = os.path.join("spice", "cell.json")
+CELL_AGREE_PCT = 0.05
 
 # Transistor figures (README, Results): typ bench at tt, full light, 0.95 V,
 # and the worst eff_dim, cell_power_dim and wake over corners and skews.
@@ -286,6 +289,25 @@ def record_sweep(model):
     return not failures and typ is not None
 
 
+def fit_figures(light, path=CELL_JSON):
+    try:
+        with open(path) as handle:
+            table = json.load(handle)["figures"]
+    except (OSError, ValueError, KeyError) as error:
+        raise RecordError(f"cannot read the fit's figures from {path}: {error}") from None
+    key = f"{light:.1f}"
+    if key not in table:
+        raise RecordError(f"{path} holds no figures at light {key}")
+    return table[key]
+
+
+def cell_mismatch(figures, fit):
+    """Largest difference in percent between the model's cell and the fit."""
+    pairs = ((figures["p_mpp_uw"] * 1e-6, fit["pmax_w"]), (figures["vmp_v"], fit["vmp_v"]),
+             (figures["voc_v"], fit["voc_v"]))
+    return max(abs(model - reference) / reference * 100 for model, reference in pairs)
+
+
 def record_pv(model):
     lines = ["Model P-V sweeps with the operating point", ""]
     ok = True
@@ -304,7 +326,20 @@ def record_pv(model):
         lines += [f"  light {light:.1f}: operating point {figures['vcell_v'] * 1e3:.1f} mV, "
                   f"{figures['p_cell_uw']:.1f} uW, maximum {figures['p_mpp_uw']:.1f} uW "
                   f"at {figures['vmp_v'] * 1e3:.1f} mV ({figures['cell_pct']:.2f} %), "
-                  f"Voc {figures['voc_v'] * 1e3:.1f} mV", ""]
+                  f"Voc {figures['voc_v'] * 1e3:.1f} mV"]
+        try:
+            fit = fit_figures(light)
+            worst = cell_mismatch(figures, fit)
+        except RecordError as error:
+            lines += [f"  failed: {error}", ""]
+            ok = False
+            continue
+        lines += [f"  fit (spice/cell.json): maximum {fit['pmax_w'] * 1e6:.1f} uW at "
+                  f"{fit['vmp_v'] * 1e3:.1f} mV, Voc {fit['voc_v'] * 1e3:.1f} mV; largest "
+                  f"difference {worst:.4f} %", ""]
+        if worst > CELL_AGREE_PCT:
+            lines[-2] += f", above {CELL_AGREE_PCT} %"
+            ok = False
     write_summary(os.path.join(RECORDS, "model_pv.txt"), lines)
     return ok
 

@@ -177,3 +177,23 @@ def test_profile_csv_nan_only_in_the_dark(tmp_path):
     path.write_text(header + "\n" + dark + "\n" + lit + "\n")
     with pytest.raises(records.RecordError, match="not finite"):
         records.read_profile_csv(str(path))
+
+
+def test_cell_mismatch_known_answer():
+    fit = {"pmax_w": 1775e-6, "vmp_v": 0.403, "voc_v": 0.652}
+    figures = {"p_mpp_uw": 1775.0, "vmp_v": 0.403, "voc_v": 0.652}
+    assert records.cell_mismatch(figures, fit) == pytest.approx(0.0)
+    figures["vmp_v"] = 0.4070
+    assert records.cell_mismatch(figures, fit) == pytest.approx(0.9926, rel=1e-3)
+    figures["p_mpp_uw"] = 887.5
+    assert records.cell_mismatch(figures, fit) == pytest.approx(50.0)
+
+
+def test_fit_figures_missing_light_fails(tmp_path):
+    path = tmp_path / "cell.json"
+    path.write_text('{"figures": {"1.0": {}}}')
+    with pytest.raises(records.RecordError, match="light 0.3"):
+        records.fit_figures(0.3, str(path))
+    path.write_text("{garbled")
+    with pytest.raises(records.RecordError, match="cannot read"):
+        records.fit_figures(1.0, str(path))

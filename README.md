@@ -130,8 +130,8 @@ corners and judges every row; its last line is the verdict, and only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending, which CI prints. `signoff run signoff/pwr_slice.toml` signs
 off the drawn slice alone (DRC, LVS, its row and its planted fault). The
-macro is at SIGNOFF OPEN: the real-number model and the datasheet are not
-built, and the rows listed there are unmet.
+macro is at SIGNOFF OPEN: the real-number model is not yet a sign-off
+bench, the datasheet is not built, and the rows listed there are unmet.
 
 ## Make targets
 
@@ -259,7 +259,9 @@ The records too long for CI are make targets whose results are committed in
 doc/records/, each with a text summary that names the command and the
 parameter file. `make model-sweep` runs the op mode at light 0.3 to 1.0 in
 steps of 0.1 and storage 0.85, 0.90 and 0.95 V, `make model-pv` sweeps the
-cell at full and 30 % light, and `make model-profiles` runs four profiles at
+cell at full and 30 % light and holds its maximum power, maximum-power
+voltage and Voc to within 0.05 % of the fit's figures in spice/cell.json,
+and `make model-profiles` runs four profiles at
 0.95 V: a step from 100 to 30 % light and back, a ramp from 30 to 100 % over
 5 ms, a 100 Hz flicker of 20 % depth on full light, and a wake profile with
 power-down and darkness. Only model/tt.params exists. Parameter sets for
