@@ -5,7 +5,7 @@
 
 module model_params;
 
-  // Every key must appear exactly once; there are no defaults.
+  // Every key must appear exactly once, and none has a default.
   string keys [$] = '{
     "temp_c", "iph_a", "i0_a", "n", "rs_ohm", "rsh_ohm", "thermal_v",
     "pilot_area", "k_fraction", "rstor_ohm", "c_cell_f",

@@ -22,8 +22,8 @@ module pv_cell;
   //  Set-up
   // ------------------------------------------------------------------
 
-  // The pilot is the same cell at a fraction of the area: currents
-  // scale with the area and resistances against it, so Voc is unchanged.
+  // The pilot is the same cell at a fraction of the area. Currents scale
+  // with the area and resistances against it, so Voc is unchanged.
   task automatic configure(input real iph, input real i0, input real n,
                            input real thermal_v, input real rs,
                            input real rsh, input real area);

@@ -31,8 +31,8 @@ module rate_loop;
   endtask
 
   // At the end of every cycle the mean cell voltage is compared with
-  // k Voc of the pilot: below it the states wait and the period grows,
-  // above it they end at their minimum and the period shrinks.
+  // k Voc of the pilot. Below it the states wait and the period grows,
+  // and above it they end at their minimum and the period shrinks.
   task automatic step(input real dt, input real vcell, input real reference);
     area_vs   += vcell * dt;
     elapsed_s += dt;

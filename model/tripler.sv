@@ -39,8 +39,8 @@ module tripler;
     return $sqrt(slow * slow + rfsl_ohm * rfsl_ohm);
   endfunction
 
-  // Current into the storage pin; control_a is drawn at the pin, so the
-  // series resistor carries the difference.
+  // Current into the storage pin. The control draw leaves at the pin,
+  // so the series resistor carries the difference.
   function automatic real output_current(input real vcell, input real vstor,
                                          input real period, input real control_a);
     return (RATIO * vcell - vstor + rstor_ohm * control_a)
