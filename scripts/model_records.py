@@ -32,11 +32,14 @@ POWER_TARGET   = 90.0
 CELL_JSON      = os.path.join("spice", "cell.json")
 CELL_AGREE_PCT = 0.05
 
-# Transistor figures (README, Results): typ bench at tt, full light, 0.95 V,
-# and the worst eff_dim, cell_power_dim and wake over corners and skews.
+# Transistor figures, extracted slice. The typ bench at tt and the worst
+# wake (slow_cold) are from README, Results. The step figures are from the
+# step bench at tt, skew 0, 0.95 V (signoff sim on commit 268f7d5), read
+# from 50 to 60 us after the step.
 TYP_EFFICIENCY = 61.3
-EFF_DIM        = 56.5
-CELL_POWER_DIM = 99.1
+EFF_DIM        = 66.513
+CELL_POWER_DIM = 99.831
+RATE_DIM_MHZ   = 0.394
 WAKE_US        = 16.9
 
 OP_FIGURES = ("vcell_v", "period_ns", "p_cell_uw", "p_mpp_uw", "cell_pct",
@@ -375,9 +378,11 @@ def record_profiles(model):
                          f"efficiency {step['eff_dim_pct']:.2f} %")
             lines.append(f"  cell power at or above {POWER_TARGET:.0f} % from {step['recovery_down_us']:.0f} us "
                          f"after the step down and {step['recovery_up_us']:.0f} us after the step up")
-            lines.append(f"  transistors (worst over corners and skews, not tt): cell power "
-                         f"{CELL_POWER_DIM} %, model {difference(step['cell_pct_after_step'], CELL_POWER_DIM):+.2f} "
-                         f"points; eff_dim {EFF_DIM} %, model {difference(step['eff_dim_pct'], EFF_DIM):+.2f} points")
+            rate = 1e3 / value_at(rows, 2000.0 + STEP_DELAY_US, "period_ns")
+            lines.append(f"  transistors (step bench, tt, skew 0): cell power {CELL_POWER_DIM} %, model "
+                         f"{difference(step['cell_pct_after_step'], CELL_POWER_DIM):+.2f} points; "
+                         f"efficiency {EFF_DIM} %, model {difference(step['stor_pct_after_step'], EFF_DIM):+.2f} "
+                         f"points; rate {RATE_DIM_MHZ} MHz, model {rate:.3f} MHz")
         if name == "wake":
             release = recovery_us(rows, 3000.0, 6000.0)
             relit = recovery_us(rows, 7000.0, rows[-1]["time_us"] + 1.0)

@@ -272,14 +272,21 @@ tt.
 
 The following table compares the model with the transistors where the
 transistors have a figure. The model figures come from `make model-sweep`
-and `make model-profiles` with model/tt.params, as recorded in doc/records,
-and the transistor figures from the Results above (extracted slice).
+and `make model-profiles` with model/tt.params, as recorded in doc/records.
+The efficiency at full light is the typ bench's from the Results above. The
+step figures come from one run of the step bench at tt, skew 0 and 0.95 V
+(`signoff sim signoff/roltrip.toml step --corner tt --at skew=0 --at
+vdd=0.95` on commit 268f7d5), read from 50 to 60 us after the step, and the
+wake is the worst of the Results. Every transistor figure simulates the
+drawn slice from its finger-merged extraction.
 
 | Figure | Model, tt | Transistors | Difference |
 |---|---|---|---|
-| efficiency, full light, 0.95 V | 61.40 % | 61.3 % (tt) | +0.10 points |
-| cell power 50 us after the step to 30 % | 100.0 % | 99.1 % (worst, fast_hot, skew +3, 0.85 V) | +0.9 points |
-| efficiency after the step to 30 %, 0.95 V | 64.65 % | 56.5 % (worst, fast_hot, skew -3) | +8.2 points |
+| efficiency, full light, 0.95 V | 61.40 % | 61.3 % (typ bench, tt) | +0.10 points |
+| cell power after the step to 30 %, 0.95 V | 100.0 % | 99.83 % (step bench, tt) | +0.17 points |
+| efficiency after the step to 30 %, 0.95 V | 64.54 % | 66.51 % (step bench, tt) | -1.97 points |
+| cell voltage after the step to 30 % | 353.6 mV | 354.1 mV (step bench, tt) | -0.5 mV |
+| rate after the step to 30 % | 0.503 MHz | 0.394 MHz (step bench, tt) | +28 % |
 | wake, cell power at 90 % after PD is released | 12.5 us | 16.9 us (worst, slow_cold) | -4.4 us |
 
 At tt and full light the agreement is partly built in. rfsl_ohm and t_min_s
@@ -293,10 +300,16 @@ and 1.40 MHz. With t_min_s alone from the controller bench it reads 59.18 %,
 and with e_bp_j from the bottom-plate loss alone (8.20e-11 J) it reads
 64.51 %. The slice bench drives the stage from a stiff source at a fixed
 cycle, and its Rout is 1.49 times lower than the whole macro shows. The
-other three rows compare a tt model with the worst transistor corner and
-skew, because the project holds these figures at tt for neither the step
-nor the wake. The efficiency after the step is 8.2 points higher in the
-model, and its cause was not examined.
+step bench's full-light part reads 61.32 %, 415.0 mV and 1.94 MHz, the same
+operating point as the typ bench.
+
+At 30 % light the model tracks the same cell voltage but switches 28 %
+faster than the transistors, so its stage loss is higher and its efficiency
+1.97 points lower. Its slow-switching impedance comes from the capacitance
+alone, while the transistors hold that cell voltage at 0.394 MHz with about
+a fifth less impedance than rssl_ohm_hz gives there. The wake row compares
+the tt model with the worst corner, because the project holds no wake
+figure at tt.
 
 The model is not yet a bench of signoff/roltrip.toml, so model_agreement
 stays unmeasured in sign-off, and .ci/run does not install Verilator (the
