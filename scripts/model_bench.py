@@ -575,7 +575,6 @@ def run_ngspice(folder, name, deck, names):
         handle.write(deck)
 
     start = time.monotonic()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(os.path.join(path, "run.log"), "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=path, stdout=log,
                                 stderr=subprocess.STDOUT)
@@ -589,7 +588,7 @@ def run_ngspice(folder, name, deck, names):
     if bad:
         raise BenchError(f"{name}: {bad[0]} (see {path}/run.log)")
     figures = parse_figures(text, names, where=f"{name} run.log")
-    return figures, elapsed, before
+    return figures, elapsed
 
 
 SLICE_NAMES = ("vin_v", "vout_v", "iin_a", "iout_a", "iout_first_a", "iout_second_a",
@@ -601,7 +600,7 @@ TYP_NAMES = ("efficiency_pct", "f_sw_mhz", "vcell_mean_mv", "vloc_v")
 
 def typ_figures(folder, setting):
     deck = bench_deck(setting, TYP_DECK, {})
-    spice, elapsed, _ = run_ngspice(folder, "typ", deck, TYP_POWER)
+    spice, elapsed = run_ngspice(folder, "typ", deck, TYP_POWER)
     wave = os.path.join(folder, "typ", "wave.txt")
     result = subprocess.run([sys.executable, MEASURE, "typ", "--from-us", str(TYP_FROM_US),
                              "--wave", wave, "--light", repr(setting.light)],
@@ -626,7 +625,7 @@ def simulate(setting, folder):
     vcell = cell_fit.figures(record, setting.light)["vmp_v"]
 
     def block(name, deck, names):
-        return lambda: run_ngspice(folder, name, deck(), names)[:2]
+        return lambda: run_ngspice(folder, name, deck(), names)
 
     # The typ run is most of the time, so it starts first and the block
     # runs share the other worker. The slices wait for the controller,
