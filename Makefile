@@ -76,5 +76,10 @@ $(MODEL_BIN): $(MODEL_SRC)
 model: $(MODEL_BIN)
 	$(MODEL_BIN) +params=$(MODEL_PARAMS) +mode=op +light=1.0 +vstor=0.95 +verilator+quiet
 
+# model bench on two copies of HEAD, one with the share-phase fault
+.PHONY: fault-model
+fault-model:
+	$(PYTHON) scripts/fault_model.py
+
 model-sweep model-pv model-profiles: $(MODEL_BIN)
 	$(PYTHON) scripts/model_records.py $(@:model-%=%) --model $(MODEL_BIN)

@@ -36,10 +36,12 @@ RSTOR_OHM     = 20.0
 AC_FREQUENCY  = 100e3
 WORKERS       = 2
 
-MODEL_BINARY  = os.path.join(ROOT, "build", "model", "roltrip_model")
+MODEL_BINARY  = os.path.join(ROOT, "build", "model", "Vroltrip_model")
+MODEL_TT      = os.path.join(ROOT, "model", "tt.params")
 CELL_RECORD   = os.path.join(ROOT, "spice", "cell.json")
 TYP_DECK      = os.path.join(ROOT, "benches", "typ.sp")
 DRAIN_DECK    = os.path.join(ROOT, "benches", "drain.sp")
+CMP_DECK      = os.path.join(ROOT, "benches", "cmp.sp")
 MEASURE       = os.path.join(ROOT, "scripts", "measure.py")
 PROJECT_SPICE = ("spice/nwell.spice", "spice/cell.spice")
 
@@ -47,6 +49,11 @@ CELLS = ("pwr_slice", "replica", "cmp", "cmp_track", "cmp_bias", "sense", "contr
 
 CELL_KEYS = ("temp_c", "iph_a", "i0_a", "n", "rs_ohm", "rsh_ohm",
              "thermal_v", "pilot_area", "k_fraction")
+
+# The start-up keys only time the model's way from dark to running, which
+# the op window excludes, so they come from the committed tt set.
+STARTUP_KEYS = ("rate_step", "v_light_v", "ce_on_ratio", "ce_off_ratio",
+                "t_enable_s", "t_bias_s", "t_vloc_s")
 
 # Parameter file keys, each with the name, scale and digits of its printout
 PRINTED = (
@@ -72,7 +79,12 @@ PRINTED = (
     ("t_check_s",   "t_check_us",   1e6,   4),
     ("t_share_s",   "t_share_ns",   1e9,   2),
     ("t_dead_s",    "t_dead_ns",    1e9,   3),
+    ("t_charge_s",  "t_charge_ns",  1e9,   2),
+    ("t_cmp_s",     "t_cmp_ns",     1e9,   2),
 )
+
+# Keys that are printed but that the model does not read
+PRINT_ONLY = ("t_check_s", "t_share_s", "t_dead_s", "t_charge_s", "t_cmp_s")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S.*?)\s*$")
@@ -93,21 +105,34 @@ def finite(name, value):
 
 
 def split_impedance(r_fast, r_slow, f_fast, f_slow):
-    """Slow-switching product and fast-switching part of R(f) = rssl/f + rfsl."""
+    """Slow-switching product and fast-switching part of R(f)^2 = (rssl/f)^2 + rfsl^2."""
     r_fast, r_slow = finite("r_fast", r_fast), finite("r_slow", r_slow)
     f_fast, f_slow = finite("f_fast", f_fast), finite("f_slow", f_slow)
     if f_fast <= 0 or f_slow <= 0:
         raise BenchError("switching rates must be positive")
     if f_fast <= f_slow:
         raise BenchError(f"the fast rate {f_fast:g} Hz must lie above the slow one {f_slow:g} Hz")
-    rssl = (r_slow - r_fast) / (1 / f_slow - 1 / f_fast)
-    rfsl = r_fast - rssl / f_fast
-    if rssl <= 0:
+    square = (r_slow ** 2 - r_fast ** 2) / (1 / f_slow ** 2 - 1 / f_fast ** 2)
+    if square <= 0:
         raise BenchError(f"output impedance falls with the period ({r_fast:g} ohm at {f_fast:g} Hz, "
                          f"{r_slow:g} ohm at {f_slow:g} Hz)")
-    if rfsl < 0:
-        raise BenchError(f"fast-switching impedance is negative ({rfsl:g} ohm)")
-    return rssl, rfsl
+    fast_square = r_fast ** 2 - square / f_fast ** 2
+    if fast_square < 0:
+        raise BenchError(f"fast-switching impedance is imaginary ({fast_square:g} ohm^2)")
+    return math.sqrt(square), math.sqrt(fast_square)
+
+
+def shortest_period(control, t_charge, t_cmp):
+    """Free-run cycle with each charging state stretched to its 95 % check."""
+    for name in ("s1_s", "s3_s", "cycle_s"):
+        if finite(name, control[name]) <= 0:
+            raise BenchError(f"{name} is not positive")
+    for name, value in (("t_charge", t_charge), ("t_cmp", t_cmp)):
+        if finite(name, value) <= 0:
+            raise BenchError(f"{name} is not positive")
+    check = t_charge + t_cmp
+    return (control["cycle_s"] - control["s1_s"] - control["s3_s"]
+            + max(control["s1_s"], check) + max(control["s3_s"], check))
 
 
 def energy_per_cycle(power, period):
@@ -329,7 +354,7 @@ Cw_vloc vloc 0 500f
 .control
 set num_threads=1
 option klu
-save v(cellsl) v(storsl) v(vloc) v(ba) v(bb) v(xs1.b2a) v(xs1.b2b)
+save v(cellsl) v(storsl) v(vloc) v(ta) v(ba) v(bb) v(xs1.b2a) v(xs1.b2b)
 + i(vmcell) i(vmstor) i(vmloc) i(vmrc) i(vmrs)
 tran 0.5n $&tstop 0 0.5n
 
@@ -360,6 +385,14 @@ echo "pout_w = $&m_pout"
 echo "prep_w = $&m_prep"
 echo "vloc_v = $&m_vloc"
 echo "iloc_a = $&m_iloc"
+
+* ---------------------------------------------------------------- 95 % charge time
+* C1A from the start of P1 to 95 % of VCELL across it, the level that CA checks
+let d95 = v(ta) - v(ba) - 0.95*v(cellsl)
+let tp1 = {charge_start} + liftb
+meas tran t95 when d95=0 rise=1 td=$&tp1
+let t95s = t95 - tp1
+echo "t_charge_s = $&t95s"
 
 * ---------------------------------------------------------------- plate lifts
 * Slice 1 only, weighted as the slice bench weights them
@@ -410,7 +443,8 @@ def slice_deck(setting, period, share, vcell, tshare, tdead):
         ".csparam lifta = {3*tdead + tphase + tshare}",
         ".csparam topa  = {3*tdead + 2*tphase + tshare - 2*tedge}",
     ]
-    body = SLICE_BODY.replace("{starts}", starts)
+    body = SLICE_BODY.replace("{starts}", starts).replace(
+        "{charge_start}", f"{(cycles - LIFT_CYCLES) * period:.6g}")
     return "\n".join(head) + "\n" + body + "\n".join(setting.params) + "\n.end\n"
 
 
@@ -592,7 +626,7 @@ def run_ngspice(folder, name, deck, names):
 
 
 SLICE_NAMES = ("vin_v", "vout_v", "iin_a", "iout_a", "iout_first_a", "iout_second_a",
-               "pin_w", "pout_w", "prep_w", "vloc_v", "iloc_a", "lift_v")
+               "pin_w", "pout_w", "prep_w", "vloc_v", "iloc_a", "lift_v", "t_charge_s")
 CONTROLLER_NAMES = ("s1_s", "s2_s", "s3_s", "s4_s", "cycle_s", "check_s", "wait_s")
 TYP_POWER = ("p_sense_uw", "p_controller_uw", "p_cmp_uw", "p_bias_uw", "p_startup_uw", "p_rep_uw")
 TYP_NAMES = ("efficiency_pct", "f_sw_mhz", "vcell_mean_mv", "vloc_v")
@@ -654,6 +688,8 @@ def simulate(setting, folder):
                     setting, DRAIN_DECK, {"light": IDLE_LIGHT, "pd": 0}), ("i_stor_ua", "p1_max_v")),
                 "capacitance":   block("capacitance", lambda: capacitance_deck(setting, vcell),
                                        ("c_in_f",)),
+                "cmp":           block("cmp", lambda: bench_deck(setting, CMP_DECK, {}),
+                                       ("delay_max_ns",)),
             }
             futures.update({pool.submit(job): name for name, job in jobs.items()})
 
@@ -718,6 +754,9 @@ def model_parameters(results, setting, timing):
     if e_replica + e_rest <= 0:
         raise BenchError(f"gate drive of {(e_replica + e_rest) * 1e12:.2f} pJ a cycle is not positive")
 
+    t_charge = fast["t_charge_s"]
+    t_cmp = results["cmp"]["delay_max_ns"] * 1e-9
+
     params = cell_parameters()
     params.update({
         "rstor_ohm":   RSTOR_OHM,
@@ -728,11 +767,13 @@ def model_parameters(results, setting, timing):
         "e_drive_j":   e_replica + e_rest,
         "p_ctrl_w":    p_ctrl,
         "p_idle_w":    p_idle,
-        "t_min_s":     timing["t_min_s"],
+        "t_min_s":     shortest_period(control, t_charge, t_cmp),
         "t_max_s":     control["wait_s"],
         "t_check_s":   control["check_s"],
         "t_share_s":   timing["t_share_s"],
         "t_dead_s":    timing["t_dead_s"],
+        "t_charge_s":  t_charge,
+        "t_cmp_s":     t_cmp,
     })
     for key, value in params.items():
         finite(key, value)
@@ -765,7 +806,10 @@ def parameter_notes(setting, vcell):
         "on VLOC, plus the slices' input beyond 3 x output current and bottom plates (VSTOR drivers)",
         "p_ctrl_w: sense, controller, comparators, bias and start-up while running (whole-macro run)",
         f"p_idle_w: storage draw in Dim at light {IDLE_LIGHT:g}",
-        "t_min_s, t_share_s, t_dead_s: free-run states; t_check_s, t_max_s: 95 % and CM timeouts",
+        "t_min_s: the controller's free-run cycle with P1 and P3 stretched to the time C1A takes to",
+        "reach 95 % of VCELL in the slice run at the fast period plus the comparator's delay",
+        "t_max_s: the controller's CM wait",
+        f"{', '.join(STARTUP_KEYS)}: copied from model/tt.params, they time only the start",
     ]
 
 
@@ -773,14 +817,24 @@ def parameter_notes(setting, vcell):
 #  Model
 # ------------------------------------------------------------------------
 
+def startup_parameters(path=MODEL_TT):
+    with open(path) as handle:
+        committed = read_params(handle.read())
+    missing = [key for key in STARTUP_KEYS if key not in committed]
+    if missing:
+        raise BenchError(f"{path} has no {', '.join(missing)}")
+    return {key: committed[key] for key in STARTUP_KEYS}
+
+
 def run_model(params_path, light, vstor, binary=MODEL_BINARY):
     if not os.path.isfile(binary) or not os.access(binary, os.X_OK):
         raise BenchError(f"{binary} is missing; build the model first")
     result = subprocess.run([binary, f"+params={params_path}", "+mode=op",
-                             f"+light={light:g}", f"+vstor={vstor:g}"],
+                             f"+light={light:g}", f"+vstor={vstor:g}", "+verilator+quiet"],
                             capture_output=True, text=True)
     if result.returncode != 0:
-        raise BenchError(f"the model exited with {result.returncode}: {result.stderr.strip()[-300:]}")
+        output = (result.stdout + result.stderr).strip()
+        raise BenchError(f"the model exited with {result.returncode}: {output[-300:]}")
     return parse_figures(result.stdout, ("eff_model_pct",), where="model output")["eff_model_pct"]
 
 
@@ -798,11 +852,13 @@ def main(argv=None):
         results, times, vcell, timing = simulate(setting, setting.folder)
         params, extra = model_parameters(results, setting, timing)
 
+        model_params = {key: value for key, value in params.items() if key not in PRINT_ONLY}
+        model_params.update(startup_parameters())
         params_path = os.path.join(setting.folder, "model.params")
         with open(params_path, "w") as handle:
-            handle.write(format_params(params, parameter_notes(setting, vcell)))
+            handle.write(format_params(model_params, parameter_notes(setting, vcell)))
         with open(params_path) as handle:
-            if read_params(handle.read()) != {k: float(f"{v:.9g}") for k, v in params.items()}:
+            if read_params(handle.read()) != {k: float(f"{v:.9g}") for k, v in model_params.items()}:
                 raise BenchError(f"{params_path} does not read back")
 
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -19,9 +19,9 @@ import model_bench as bench  # noqa: E402
 # ------------------------------------------------------------------------
 
 def test_split_impedance_known_answer():
-    # R(f) = 5e7 / f + 40: 65 ohm at 2 MHz, 90 ohm at 1 MHz
-    rssl, rfsl = bench.split_impedance(65.0, 90.0, 2e6, 1e6)
-    assert rssl == pytest.approx(5e7, rel=1e-9)
+    # R(f)^2 = (6e7 / f)^2 + 40^2: 50 ohm at 2 MHz, 72.11 ohm at 1 MHz
+    rssl, rfsl = bench.split_impedance(50.0, 72.11102550927978, 2e6, 1e6)
+    assert rssl == pytest.approx(6e7, rel=1e-9)
     assert rfsl == pytest.approx(40.0, rel=1e-9)
 
 
@@ -36,7 +36,8 @@ def test_split_impedance_falling_with_period():
 
 
 def test_split_impedance_negative_fast_part():
-    # 5e7 / f - 10: 15 ohm at 2 MHz, 40 ohm at 1 MHz
+    # 15 ohm at 2 MHz and 40 ohm at 1 MHz need more slow-switching part at
+    # 2 MHz than the 15 ohm holds
     with pytest.raises(bench.BenchError):
         bench.split_impedance(15.0, 40.0, 2e6, 1e6)
 
@@ -89,6 +90,30 @@ def test_state_timing_known_answer():
     assert timing["t_min_s"] == pytest.approx(150e-9, rel=1e-9)
     assert timing["t_share_s"] == pytest.approx(40e-9, rel=1e-9)
     assert timing["t_dead_s"] == pytest.approx(5e-9, rel=1e-6)
+
+
+def test_shortest_period_known_answer():
+    # 400 ns free run with 150 ns P1 and P3; 170 + 30 ns checks stretch both
+    control = {"s1_s": 150e-9, "s3_s": 150e-9, "cycle_s": 400e-9}
+    period = bench.shortest_period(control, 170e-9, 30e-9)
+    assert period == pytest.approx(500e-9, rel=1e-9)
+    assert bench.shortest_period(control, 100e-9, 30e-9) == pytest.approx(400e-9, rel=1e-9)
+
+
+def test_shortest_period_unequal_states():
+    # the longer free-run state stays, the shorter one is stretched
+    control = {"s1_s": 150e-9, "s3_s": 120e-9, "cycle_s": 370e-9}
+    assert bench.shortest_period(control, 110e-9, 30e-9) == pytest.approx(390e-9, rel=1e-9)
+    control = {"s1_s": 120e-9, "s3_s": 150e-9, "cycle_s": 370e-9}
+    assert bench.shortest_period(control, 110e-9, 30e-9) == pytest.approx(390e-9, rel=1e-9)
+
+
+def test_shortest_period_missing_check():
+    control = {"s1_s": 150e-9, "s3_s": 150e-9, "cycle_s": 400e-9}
+    with pytest.raises(bench.BenchError):
+        bench.shortest_period(control, float("nan"), 30e-9)
+    with pytest.raises(bench.BenchError):
+        bench.shortest_period(control, -1e-9, 30e-9)
 
 
 def test_state_timing_overlap():
