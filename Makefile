@@ -58,3 +58,31 @@ extract: layout netlist
 
 layout-png: layout
 	$(PYTHON) scripts/layout_png.py
+
+# datasheet and its plots
+.PHONY: datasheet plots plot-efficiency plot-cell plot-coldstart plot-step
+
+PLOTS := build/plots
+
+datasheet: plot-efficiency plot-cell
+	$(PYTHON) scripts/datasheet.py
+
+plot-efficiency:
+	$(PYTHON) scripts/plot_efficiency.py
+
+plot-cell:
+	$(PYTHON) scripts/plot_cell.py
+
+plots: plot-cell plot-coldstart plot-step
+
+# A run whose row misses still leaves its wave, so a failed sim does not
+# stop the plot; the plot script fails on a missing wave instead.
+plot-coldstart: netlist
+	rm -rf $(PLOTS)/coldstart
+	-signoff sim $(CONFIG) coldstart --corner tt --at light=1.0 --at vdd=0.85 --out $(PLOTS)/coldstart
+	$(PYTHON) scripts/plot_coldstart.py --run $(PLOTS)/coldstart
+
+plot-step: netlist
+	rm -rf $(PLOTS)/step
+	-signoff sim $(CONFIG) step --corner tt --at skew=0 --at vdd=0.95 --out $(PLOTS)/step
+	$(PYTHON) scripts/plot_step.py --run $(PLOTS)/step

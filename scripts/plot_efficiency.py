@@ -1,0 +1,126 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------
+#  plot_efficiency.py
+#  Efficiency and cell power against light and storage
+# ------------------------------------------------------------------------
+
+import argparse
+import json
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model_records   # noqa: E402
+import plot_common     # noqa: E402
+import signoff_tables  # noqa: E402
+from plot_common import plt  # noqa: E402
+
+SIGNOFF   = "build/signoff/roltrip/spec"
+COLOURS   = {0.85: "tab:blue", 0.9: "tab:green", 0.95: "tab:red"}
+MARKERS   = {"tt": "o", "slow_cold": "v", "fast_hot": "^"}
+LINES     = {"tt": "-", "slow_cold": "--", "fast_hot": ":"}
+
+# transistor figures and the light they are taken at; None reads the run's
+EFFICIENCY_FIGURES = {"typ.efficiency_pct": None, "step.eff_dim_pct": "dim"}
+POWER_FIGURES      = {"step.p_full_pct": 1.0, "step.p_dim_pct": "dim"}
+
+
+def colour(vstor):
+    return COLOURS.get(round(vstor, 2), "tab:gray")
+
+
+def transistor_points(results, figures, dim_light):
+    """{(figure, where): (light, vstor, corner, value)}, one point per run."""
+    points = {}
+    for result in results:
+        if result.row.figure not in figures:
+            continue
+        for value, where, _, _ in result.values:
+            corner, conditions, _ = signoff_tables.parse_where(where)
+            light = figures[result.row.figure]
+            light = dim_light if light == "dim" else light
+            light = float(conditions.get("light", 1.0)) if light is None else light
+            vstor = float(conditions["vdd"]) if "vdd" in conditions else None
+            points[(result.row.figure, where)] = (light, vstor, corner, value)
+    return list(points.values())
+
+
+def model_lines(rows, column):
+    lines = {}
+    for row in rows:
+        lines.setdefault((row["corner"], round(row["vstor_v"], 3)), []).append((row["light"], row[column]))
+    return {key: sorted(pairs) for key, pairs in sorted(lines.items())}
+
+
+def panel(axis, lines, points, label, least):
+    for (corner, vstor), pairs in lines.items():
+        axis.plot([light * 100 for light, _ in pairs], [value for _, value in pairs],
+                  color=colour(vstor), linestyle=LINES.get(corner, "-."), linewidth=0.9,
+                  label=f"model, {corner}, {vstor:g} V")
+    for light, vstor, corner, value in points:
+        axis.plot(light * 100, value, MARKERS.get(corner, "s"), color=colour(vstor or 0),
+                  markersize=4, markerfacecolor="none")
+    for corner, marker in MARKERS.items():
+        axis.plot([], [], marker, color="black", markerfacecolor="none", markersize=4,
+                  label=f"transistors, {corner}")
+    axis.set_xlabel("Light (%)")
+    axis.set_ylabel(label)
+    axis.set_xlim(25, 105)
+    values = [value for _, value, *_ in (pair for pairs in lines.values() for pair in pairs)]
+    values += [value for *_, value in points]
+    if values:
+        axis.set_ylim(min(least, min(values) - 2), max(100 if least > 80 else 80, max(values) + 2))
+
+
+def plot(results, records, dim_light, source, out):
+    efficiency = records["efficiency"][0][1] if records["efficiency"] else []
+
+    plot_common.style()
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7.5, 3.6))
+    panel(left, model_lines(efficiency, "efficiency_pct"),
+          transistor_points(results, EFFICIENCY_FIGURES, dim_light), "Efficiency (%)", 40)
+    panel(right, model_lines(efficiency, "cell_power_pct"),
+          transistor_points(results, POWER_FIGURES, dim_light), "Cell power / maximum (%)", 85)
+    right.axhline(90, color="black", linestyle="--", linewidth=0.7)
+    for vstor, shade in COLOURS.items():
+        right.plot([], [], "s", color=shade, markersize=4, label=f"storage {vstor:g} V")
+
+    left.set_title("Efficiency", fontsize=9)
+    right.set_title("Cell power", fontsize=9)
+    right.legend(loc="center left", bbox_to_anchor=(1.02, 0.5))
+    if not efficiency:
+        figure.text(0.01, 0.01, "no model record: transistor points only", fontsize=7)
+    figure.tight_layout()
+    plot_common.save(figure, out, source)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Plot efficiency and cell power against light.")
+    parser.add_argument("--config", default="signoff/roltrip.toml")
+    parser.add_argument("--table", default=f"{SIGNOFF}/table.md")
+    parser.add_argument("--values", default=f"{SIGNOFF}/values.csv")
+    parser.add_argument("--records", default="doc/records", help="folder of the model's records")
+    parser.add_argument("--cell", default="spice/cell.json")
+    parser.add_argument("--commit", help="commit of the sign-off run (default: git rev-parse --short HEAD)")
+    parser.add_argument("--out", default="doc/efficiency.png")
+    args = parser.parse_args(argv)
+
+    try:
+        results = signoff_tables.load_results(args.config, args.table, args.values)
+        records = model_records.read_records(args.records)
+        with open(args.cell) as handle:
+            dim_light = float(json.load(handle)["dim_light"])
+        model = (f"model lines from {records['efficiency'][0][0]}" if records["efficiency"]
+                 else "no model record")
+        source = (f"transistor points from the sign-off run of commit {plot_common.git_commit(args.commit)}, "
+                  f"extracted slice with the other blocks from their schematics; {model}")
+        plot(results, records, dim_light, source, args.out)
+    except (signoff_tables.TableError, model_records.RecordError, plot_common.PlotError,
+            OSError, KeyError, ValueError) as error:
+        print(f"plot_efficiency: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
