@@ -64,11 +64,12 @@ layout-png: layout
 
 PLOTS := build/plots
 
+# COMMIT names the sign-off run's commit where it is not HEAD
 datasheet: plot-efficiency plot-cell
-	$(PYTHON) scripts/datasheet.py
+	$(PYTHON) scripts/datasheet.py $(if $(COMMIT),--commit $(COMMIT))
 
 plot-efficiency:
-	$(PYTHON) scripts/plot_efficiency.py
+	$(PYTHON) scripts/plot_efficiency.py $(if $(COMMIT),--commit $(COMMIT))
 
 plot-cell:
 	$(PYTHON) scripts/plot_cell.py

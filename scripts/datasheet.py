@@ -50,11 +50,11 @@ BLOCKS = [
 ]
 
 STATES = [
-    ("Dark",       "no light",                                  "reset", "off",                     "open"),
-    ("Power-down", "light, PD high",                            "reset", "off",                     "open"),
-    ("Dim",        "light, PD low, CE low",                     "reset", "trickle bias and CE",     "open"),
-    ("Starting",   "CE high, bias ready, VLOC not ready",        "runs",  "on, replica switching",   "open"),
-    ("Running",    "CE high, bias ready, VLOC ready",            "runs",  "on, replica switching",   "switching"),
+    ("Dark",       "no light",                            "reset", "off",                 "stopped",   "open"),
+    ("Power-down", "light, PD high",                      "reset", "off",                 "stopped",   "open"),
+    ("Dim",        "light, PD low, CE low",               "reset", "trickle bias and CE", "stopped",   "open"),
+    ("Starting",   "CE high, bias ready, VLOC not ready", "runs",  "on",                  "switching", "open"),
+    ("Running",    "CE high, bias ready, VLOC ready",     "runs",  "on",                  "switching", "switching"),
 ]
 
 TRANSITIONS = [
@@ -347,7 +347,7 @@ def section_conditions(limits, cell):
     lines += paragraph("The macro is specified over the following ranges.")
     lines += table(["Quantity", "Minimum", "Maximum", "Unit"], [
         ("temperature",               f"{min(temps):g}", f"{max(temps):g}", "C"),
-        ("light, of full light",      f"{cell['dim_light'] * 100:g}", "100", "%"),
+        ("light",                     f"{cell['dim_light'] * 100:g}", "100", "% of full light"),
         ("storage voltage",           "0.85", "0.95", "V"),
     ])
     lines += paragraph(
@@ -394,7 +394,7 @@ def section_maxima(results, sources, models, cell):
 
     lines = title("4 Absolute maxima", "=")
     lines += paragraph(
-        "VLOC is the highest node of the macro, at about three times the cell voltage less the replica's "
+        "VLOC is the highest supply of the macro, at about three times the cell voltage less the replica's "
         f"drop. The design holds it, and with it every device, to {NODE_LIMIT:g} V. The following table gives "
         "the highest VLOC that each whole-macro testbench reached over its corners and conditions.")
     rows = [(result.row.name, conditions_text(result.row), limit_text(result.row), result_text(result),
@@ -418,8 +418,7 @@ def section_maxima(results, sources, models, cell):
         rows.append((name, ", ".join(used), highest, node, f"{NODE_LIMIT:g} V"))
     lines += table(["Class", "Devices", "Highest", "Across", "Limit"], rows)
     lines += paragraph(
-        "No figure covers operation outside the conditions of section 3, and the macro was not simulated "
-        "there.")
+        "The macro carries no rating beyond the operating conditions of section 3 and the limits above.")
     return lines
 
 
@@ -440,7 +439,7 @@ def section_states(by_name, sources):
         "detect's threshold. The enable comparator CE compares a tap of the pilot voltage with a tap of "
         "storage, so it rises once three times the tracked cell voltage exceeds the storage voltage by a "
         "small margin, with hysteresis. The following table gives the states.")
-    lines += table(["State", "Condition", "Controller", "Bias and comparators", "Main stage"], STATES)
+    lines += table(["State", "Condition", "Controller", "Bias and comparators", "Replica", "Main stage"], STATES)
     lines += paragraph(
         "Reset holds the controller before its first state with every phase output low, so every switch is "
         "open and every start begins alike. In Starting the replica alone switches and lifts VLOC from "
@@ -451,7 +450,7 @@ def section_states(by_name, sources):
     lines += title("5.1 Start and wake timing", "-")
     lines += paragraph(
         "A cold start begins with every node at 0 V when the light comes on. Wake begins when PD is "
-        "released after 15 us of power-down. Both end when the cycle-averaged cell power reaches 90 % of "
+        "released from a settled power-down with the light on. Both end when the cycle-averaged cell power reaches 90 % of "
         "the cell's maximum and holds it. The following table gives the timing rows, with the worst over "
         "the corners for each light level.")
     rows = []
@@ -499,7 +498,8 @@ def section_characteristics(results, slice_results, sources, slice_sources, repo
         "The source column says what was simulated. Extracted slice means a whole-macro testbench, which "
         "simulates the drawn power-stage slice from its capacitance-only extraction and every other block "
         "from its schematic. Schematic means a block testbench, and model means the real-number model. "
-        "The extraction holds no wiring resistance, so whole-macro figures are somewhat optimistic.")
+        "The extraction holds no wiring resistance, so whole-macro figures are optimistic by the amount "
+        "that Roltrip measurements, section 2, estimates for the slice.")
 
     lines += title("6.1 Specification rows", "-")
     lines += paragraph(
@@ -627,21 +627,22 @@ def patch_change(path):
 def section_faults(configs, fault_record, fault_path):
     lines = title("8 Planted faults", "=")
     lines += paragraph(
-        "Each planted fault is a patch that the sign-off run applies to a copy of the design. The run "
-        "passes only if the named check or row fails with the fault and passes without it. The following "
+        "Each planted fault is a patch that the sign-off run applies to a copy of the design. A fault is "
+        "caught when the named check or row fails with the fault and passes without it. The following "
         "table gives every fault, the check that must catch it and whether the run caught it.")
     rows, changes, named = [], [], False
     for config_name, config, report_path in configs:
-        report = signoff_tables.read_report(report_path)
-        outcomes = signoff_tables.fault_outcomes(report, report_path) if config.get("fault") else {}
-        for entry in config.get("fault", []):
+        if not config.get("fault"):
+            continue
+        outcomes = signoff_tables.fault_outcomes(signoff_tables.read_report(report_path), report_path)
+        for entry in config["fault"]:
             name = entry.get("name") or os.path.splitext(os.path.basename(entry.get("patch", "")))[0]
             name = re.sub(r"[^\w.-]", "_", name)
             target, _, item = entry.get("fails", "").partition(":")
             must = f"row {item}" if target == "spec" and item else (target.upper() if target in ("lvs", "drc") else target)
             status, _ = outcomes.get(name, ("not run", ""))
             caught = {"pass": "caught", "fail": "not caught", "error": "could not run"}.get(status, status)
-            move = "not measured"
+            move = "not run in the model" if fault_record else "not measured"
             if fault_record and fault_record["fault"] == name:
                 named = True
                 move = (f"{fault_record['move_pts']:+.2f} points ({fault_record['efficiency_pct']:.2f} to "
@@ -653,7 +654,7 @@ def section_faults(configs, fault_record, fault_path):
         raise DatasheetError("no [[fault]] entry in the configurations")
     if fault_record and not named:
         raise DatasheetError(f"{fault_path} names {fault_record['fault']}, which no [[fault]] entry lists")
-    lines += table(["Fault", "Configuration", "Must fail", "Caught", "Model efficiency"], rows)
+    lines += table(["Fault", "Configuration", "Must fail", "Caught", "Model efficiency move"], rows)
     if fault_record is None:
         lines += paragraph(
             "The model's efficiency with the share-phase fault is not measured, because its record is not "
@@ -670,9 +671,10 @@ def section_plots(folder, out_folder, records_present):
                        "schematic or the extracted slice.")
     plots = [
         ("9.1 Efficiency", "efficiency.png",
-         "Efficiency and cell power against light, model lines by corner and storage voltage, transistor "
-         "points from the sign-off run." + ("" if records_present else " The model's record is missing, so "
-                                             "the plot holds the transistor points only.")),
+         "Efficiency and cell power against light, by storage voltage and corner. The transistor points "
+         "at 30 % light are taken after the step from full light, at a skew of -3 and +3 sigma." +
+         ("" if records_present else " The model's record is missing, so the plot holds the transistor "
+                                     "points only.")),
         ("9.2 Cell", "cell_pv.png",
          "P-V curves of the fitted cell at full and 30 % light, with the maximum and the tracked point at "
          "0.62 Voc."),
@@ -736,9 +738,7 @@ def build(args):
                                      [(config_name(args.config), report),
                                       (config_name(args.slice_config), slice_report)], commit)
     lines += section_model(records, args.records, cell)
-    lines += section_faults([(config_name(args.config), config, args.report),
-                             (config_name(args.slice_config), slice_config, args.slice_report)],
-                            fault_record, args.fault_record)
+    lines += section_faults(fault_configs(args), fault_record, args.fault_record)
     lines += section_plots(args.figures, os.path.dirname(os.path.abspath(args.out)), bool(records["efficiency"]))
     while lines and not lines[-1]:
         lines.pop()
@@ -749,8 +749,26 @@ def config_name(path):
     return os.path.splitext(os.path.basename(path))[0]
 
 
+def fault_configs(args):
+    """(name, configuration, report) for every configuration in the sign-off folder."""
+    reports = {os.path.abspath(args.config): args.report, os.path.abspath(args.slice_config): args.slice_report}
+    paths = sorted(glob.glob(os.path.join(os.path.dirname(args.config) or ".", "*.toml")))
+    paths = [path for path in paths if not path.endswith(".limits.toml")]
+    for given in (args.config, args.slice_config):
+        if os.path.abspath(given) not in map(os.path.abspath, paths):
+            paths.append(given)
+    found = []
+    for path in paths:
+        config = signoff_tables.load_config(path)
+        name = config.get("name", config_name(path))
+        report = reports.get(os.path.abspath(path), os.path.join(args.signoff, name, "report.json"))
+        found.append((name, config, report))
+    return found
+
+
 def parse(argv):
     parser = argparse.ArgumentParser(description="Write the datasheet from the sign-off run.")
+    parser.add_argument("--signoff", default=SIGNOFF, help="sign-off output of configurations without options here")
     parser.add_argument("--config", default="signoff/roltrip.toml")
     parser.add_argument("--table", default=f"{SIGNOFF}/roltrip/spec/table.md")
     parser.add_argument("--values", default=f"{SIGNOFF}/roltrip/spec/values.csv")

@@ -58,7 +58,7 @@ def plot(wave, conditions, params, source, out):
     middle.plot(mean_time / US, mean_power / pmax * 100, color="tab:green", label=f"{MEAN_US:g} us mean")
     middle.axhline(90, color="black", linestyle="--", linewidth=0.7, label="90 %")
     middle.axvline(START_US + t90, color="tab:red", linestyle=":", linewidth=0.9,
-                   label=f"90 % held from {START_US + t90:.1f} us")
+                   label=f"90 % held, {t90:.1f} us after light on")
     middle.set_ylabel("Cell power / maximum (%)")
     middle.set_ylim(0, 110)
     middle.legend(loc="lower right")
@@ -68,7 +68,7 @@ def plot(wave, conditions, params, source, out):
     bottom.plot(time / US, wave["vsrc"], color="tab:gray", linewidth=0.8, label="storage source")
     bottom.axhline(VLOC_LIMIT, color="black", linestyle="--", linewidth=0.7, label="1.8 V")
     bottom.set_ylabel("Voltage (V)")
-    bottom.set_xlabel("Time after light on starts (us)")
+    bottom.set_xlabel(f"Time (us), light on at {START_US:g} us")
     bottom.set_ylim(0, 2.0)
     bottom.legend(loc="lower right", ncol=3)
 
@@ -91,9 +91,10 @@ def main(argv=None):
         conditions = plot_common.run_conditions(path)
         wave = measure.read_wave(path, measure.WAVE_COLUMNS)
         params = cell_fit.load(args.cell)
-        source = (f"coldstart bench, signoff sim at {conditions['corner']}, light {conditions.get('light', 0) * 100:g} %, "
-                  f"storage {conditions['vdd']:g} V, commit {plot_common.git_commit(args.commit)}, "
-                  "extracted slice with the other blocks from their schematics")
+        source = (f"coldstart bench run alone (signoff sim) at {conditions['corner']}, "
+                  f"light {conditions.get('light', 0) * 100:g} %, storage {conditions['vdd']:g} V, "
+                  f"on commit {plot_common.git_commit(args.commit)}, extracted slice with the other blocks "
+                  "from their schematics")
         plot(wave, conditions, params, source, args.out)
     except (plot_common.PlotError, measure.MeasureError, cell_fit.FitError) as error:
         print(f"plot_coldstart: {error}", file=sys.stderr)

@@ -89,9 +89,9 @@ def main(argv=None):
         wave = measure.read_wave(path, measure.WAVE_COLUMNS + ("light",))
         params = cell_fit.load(args.cell)
         skew = conditions.get("skew", 0.0)
-        source = (f"step bench, signoff sim at {conditions['corner']}, storage {conditions['vdd']:g} V, "
-                  f"skew {skew:g} sigma, commit {plot_common.git_commit(args.commit)}, "
-                  "extracted slice with the other blocks from their schematics")
+        source = (f"step bench run alone (signoff sim) at {conditions['corner']}, storage {conditions['vdd']:g} V, "
+                  f"skew {skew:g} sigma, on commit {plot_common.git_commit(args.commit)}, extracted slice with "
+                  "the other blocks from their schematics")
         plot(wave, conditions, params, source, args.out)
     except (plot_common.PlotError, measure.MeasureError, cell_fit.FitError) as error:
         print(f"plot_step: {error}", file=sys.stderr)
