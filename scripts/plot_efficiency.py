@@ -20,7 +20,7 @@ COLOURS   = {0.85: "tab:blue", 0.9: "tab:green", 0.95: "tab:red"}
 MARKERS   = {"tt": "o", "slow_cold": "v", "fast_hot": "^"}
 LINES     = {"tt": "-", "slow_cold": "--", "fast_hot": ":"}
 
-# transistor figures and the light they are taken at; None reads the run's
+# light of each transistor figure, None where the run names it
 EFFICIENCY_FIGURES = {"typ.efficiency_pct": None, "step.eff_dim_pct": "dim"}
 POWER_FIGURES      = {"step.p_full_pct": 1.0, "step.p_dim_pct": "dim"}
 
