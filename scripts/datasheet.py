@@ -540,7 +540,7 @@ def profile_summary(path, rows):
         raise DatasheetError(f"{path}: the available energy is not positive")
     lights = [row["light"] for row in rows]
     name = os.path.splitext(os.path.basename(path))[0]
-    return (name, f"{time[-1] - time[0]:g}", f"{min(lights) * 100:g} to {max(lights) * 100:g}",
+    return (name, f"{time[-1] - time[0]:g}", f"{min(lights) * 100:.0f} to {max(lights) * 100:.0f}",
             f"{energy('p_cell_uw') / available * 100:.1f}", f"{energy('p_stor_uw') / available * 100:.1f}")
 
 
@@ -566,32 +566,39 @@ def section_model(records, folder, cell):
                 cells = [f"{light * 100:g} %"]
                 for corner, vstor in columns:
                     entry = value.get((corner, vstor, light))
-                    cells.append(f"{entry[column]:.1f}" if entry else "not run")
+                    if entry is None:
+                        cells.append("not run")
+                    elif entry["status"] != record_readers.PASSED:
+                        cells.append(f"run {entry['status']}")
+                    else:
+                        cells.append(f"{entry[column]:.1f}")
                 body.append(cells)
             lines += table(["Light"] + [f"{corner}, {vstor:g} V" for corner, vstor in columns], body)
+        failed = record_readers.failed_points(rows)
+        if failed:
+            lines += paragraph(f"The model run did not finish at {len(failed)} of the {len(rows)} points, "
+                               "which the tables mark with the run's status.")
     else:
         lines += paragraph(f"The model's efficiency record is not in {folder}, so this section is missing.")
 
     lines += title("7.2 Operating point", "-")
     if records["pv"]:
-        path, rows = records["pv"][0]
         body = []
-        for light in sorted({row["light"] for row in rows}, reverse=True):
-            sweep = [row for row in rows if row["light"] == light]
-            best = max(sweep, key=lambda row: row["p_cell_uw"])
+        for path, rows in records["pv"]:
+            light = rows[0]["light"]
+            best = next(row for row in rows if row["point"] == "mpp")
+            point = next(row for row in rows if row["point"] == "operating")
             pmax = cell_fit.max_power(cell["parameters"], light) * 1e6
-            marked = [row for row in sweep if row.get("operating", 0) == 1]
-            point = (f"{marked[0]['vcell_v'] * 1e3:.1f} mV, {marked[0]['p_cell_uw'] / pmax * 100:.1f} %"
-                     if marked else "not marked")
             body.append((f"{light * 100:g} %", f"{best['vcell_v'] * 1e3:.1f}", f"{best['p_cell_uw']:.1f}",
-                         f"{pmax:.1f}", point))
+                         f"{pmax:.1f}", f"{point['vcell_v'] * 1e3:.1f} mV, {point['p_cell_uw'] / pmax * 100:.1f} %"))
+        names = ", ".join(path for path, _ in records["pv"])
         lines += paragraph(
-            f"The following table gives the model's P-V sweep ({path}): its maximum, the cell model's maximum "
-            "for comparison, and the model's operating point with its power over that maximum.")
-        lines += table(["Light", "Sweep maximum at (mV)", "Sweep maximum (uW)", "Cell maximum (uW)",
+            f"The following table gives the model's P-V sweeps ({names}): the model's maximum, the cell "
+            "model's maximum for comparison, and the model's operating point with its power over that maximum.")
+        lines += table(["Light", "Model maximum at (mV)", "Model maximum (uW)", "Cell maximum (uW)",
                         "Operating point"], body)
     else:
-        lines += paragraph(f"The model's P-V record is not in {folder}, so this section is missing.")
+        lines += paragraph(f"The model's P-V records are not in {folder}, so this section is missing.")
 
     lines += title("7.3 Light profiles", "-")
     if records["profile"]:

@@ -55,7 +55,7 @@ def plot(params, source, out):
     axis.legend(loc="upper left")
     axis.set_title("Cell P-V curves, shaded where the power is 90 % of maximum or more", fontsize=9)
     figure.tight_layout()
-    plot_common.save(figure, out, source)
+    plot_common.save(figure, out, source, "scripts/plot_cell.py (make plot-cell)")
 
 
 def main(argv=None):
@@ -66,7 +66,9 @@ def main(argv=None):
 
     try:
         params = cell_fit.load(args.cell)
-        plot(params, f"single-diode cell model of {args.cell}, 25 C", args.out)
+        source = (f"fitted single-diode cell model of {args.cell} (make cell, {plot_common.file_commit(args.cell)}), "
+                  "25 C, no circuit")
+        plot(params, source, args.out)
     except (plot_common.PlotError, cell_fit.FitError) as error:
         print(f"plot_cell: {error}", file=sys.stderr)
         return 1

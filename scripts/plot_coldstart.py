@@ -75,7 +75,7 @@ def plot(wave, conditions, params, source, out):
     figure.suptitle(f"Cold start, {conditions['corner']}, light {light * 100:.0f} %, "
                     f"storage {conditions['vdd']:g} V", fontsize=9)
     figure.tight_layout()
-    plot_common.save(figure, out, source)
+    plot_common.save(figure, out, source, "scripts/plot_coldstart.py (make plot-coldstart)")
 
 
 def main(argv=None):

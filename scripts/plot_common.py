@@ -67,14 +67,24 @@ def run_conditions(wave):
     return conditions
 
 
-def git_commit(given=None):
-    if given:
-        return given
+def git(arguments):
     try:
-        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
+        done = subprocess.run(["git", *arguments], capture_output=True, text=True, check=True)
     except (OSError, subprocess.CalledProcessError):
-        raise PlotError("no commit given and git rev-parse failed") from None
+        raise PlotError(f"git {' '.join(arguments)} failed") from None
     return done.stdout.strip()
+
+
+def git_commit(given=None):
+    return given or git(["rev-parse", "--short", "HEAD"])
+
+
+def file_commit(path):
+    """'commit <hash>' that last changed a file, or 'uncommitted' where the work tree differs."""
+    last = git(["log", "-1", "--format=%h", "--", path])
+    if not last or git(["status", "--porcelain", "--", path]):
+        return "uncommitted"
+    return f"commit {last}"
 
 
 # ------------------------------------------------------------------------
@@ -93,11 +103,12 @@ def style():
     })
 
 
-def save(figure, out, source):
+def save(figure, out, source, generator):
     """Write the PNG with its source note in a text chunk, which the datasheet quotes."""
     folder = os.path.dirname(out)
     if folder:
         os.makedirs(folder, exist_ok=True)
-    figure.savefig(out, dpi=DPI, metadata={SOURCE_KEY: source, "Software": None})
+    note = f"{source}, written by {generator}"
+    figure.savefig(out, dpi=DPI, metadata={SOURCE_KEY: note, "Software": None})
     plt.close(figure)
     print(f"{os.path.basename(out)}: wrote {out} ({os.path.getsize(out)} bytes)")

@@ -72,7 +72,7 @@ def plot(wave, conditions, params, source, out):
     figure.suptitle(f"Light step from {wave['light'][0] * 100:.0f} to {wave['light'][-1] * 100:.0f} % at "
                     f"{step / US:.1f} us, {conditions['corner']}, storage {conditions['vdd']:g} V", fontsize=9)
     figure.tight_layout()
-    plot_common.save(figure, out, source)
+    plot_common.save(figure, out, source, "scripts/plot_step.py (make plot-step)")
 
 
 def main(argv=None):

@@ -106,8 +106,31 @@ def test_datasheet_builds(signoff):
     faults = {line.split()[0]: line for line in lines if line.startswith(("controller_p2_turn_on ", "slice_ring_strap "))}
     assert " caught " in faults["controller_p2_turn_on"]
     assert "not caught" in faults["slice_ring_strap"]
-    assert "tests/cases/records/efficiency.csv" in text
+    assert "tests/cases/records/model_sweep.csv" in text
+    assert "tests/cases/records/model_pv_30.csv" in text
     assert "The plot cell_pv.png is not built" in text
+    assert "share-phase fault is not measured" in text
+    assert "not measured" in next(line for line in lines if line.startswith("share_wrong_phase "))
+
+
+def test_failed_model_point_is_shown_failed(signoff):
+    done = build(signoff, "--records", RECORDS, "--fault-record", "none")
+    assert done.returncode == 0, done.stderr
+    lines = (signoff / "datasheet.rst").read_text().splitlines()
+    rows = [line for line in lines if line.startswith("60 % ")]
+    assert len(rows) == 2
+    assert all(row.split()[-2:] == ["run", "failed"] for row in rows)
+    assert any("did not finish at 1 of the 6 points" in line for line in lines)
+
+
+def test_operating_point_from_pv_records(signoff):
+    done = build(signoff, "--records", RECORDS, "--fault-record", "none")
+    assert done.returncode == 0, done.stderr
+    lines = (signoff / "datasheet.rst").read_text().splitlines()
+    full = next(line for line in lines if line.startswith("100 % ") and "mV," in line)
+    dim = next(line for line in lines if line.startswith("30 % ") and "mV," in line)
+    assert "403.0" in full and "415.0 mV" in full
+    assert "353.7" in dim and "353.8 mV" in dim
 
 
 def test_missing_records_are_stated(signoff, tmp_path):
@@ -115,25 +138,42 @@ def test_missing_records_are_stated(signoff, tmp_path):
     assert done.returncode == 0, done.stderr
     text = (signoff / "datasheet.rst").read_text()
     assert "efficiency record is not in" in text
-    assert "P-V record is not in" in text
+    assert "P-V records are not in" in text
     assert "light-profile records are not in" in text
     assert "share-phase fault is not measured" in text
 
 
-def test_fault_record_moves_its_fault(signoff, tmp_path):
-    record = tmp_path / "fault_model.txt"
-    record.write_text("fault = controller_p2_turn_on\nefficiency_pct = 61.0\nefficiency_fault_pct = 55.5\n")
-    done = build(signoff, "--records", RECORDS, "--fault-record", str(record))
+def test_fault_record_moves_its_fault(signoff):
+    done = build(signoff, "--records", RECORDS, "--fault-record", os.path.join(RECORDS, "fault_model.txt"))
     assert done.returncode == 0, done.stderr
-    line = next(line for line in (signoff / "datasheet.rst").read_text().splitlines()
-                if line.startswith("controller_p2_turn_on "))
-    assert "-5.50 points" in line
+    lines = (signoff / "datasheet.rst").read_text().splitlines()
+    assert "-5.50 points" in next(line for line in lines if line.startswith("share_wrong_phase "))
+    assert "not run in the model" in next(line for line in lines if line.startswith("controller_p2_turn_on "))
 
 
-def test_fault_record_of_unlisted_fault_fails(signoff):
-    done = build(signoff, "--fault-record", os.path.join(RECORDS, "fault_model.txt"))
+def test_fault_record_of_unlisted_fault_fails(signoff, tmp_path):
+    record = tmp_path / "fault_model.txt"
+    record.write_text("fault = share_phase\nefficiency_pct = 61.0\nefficiency_fault_pct = 55.5\n")
+    done = build(signoff, "--records", RECORDS, "--fault-record", str(record))
     assert done.returncode != 0
     assert "share_phase" in done.stderr
+
+
+def test_committed_records_build(signoff):
+    done = build(signoff)
+    assert done.returncode == 0, done.stderr
+    text = (signoff / "datasheet.rst").read_text()
+    assert "doc/records/model_sweep.csv" in text
+    assert "share-phase fault is not measured" in text
+
+
+@pytest.mark.parametrize("case, message", [("garbled", "eff_model_pct '61.4O48' is not a number"),
+                                           ("missing", "match no kind")])
+def test_bad_record_stops_datasheet(signoff, case, message):
+    done = build(signoff, "--records", os.path.join(RECORDS, case), "--fault-record", "none")
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert not (signoff / "datasheet.rst").exists()
 
 
 @pytest.mark.parametrize("part", ["roltrip/spec/table.md", "roltrip/spec/values.csv", "roltrip/report.json",
@@ -168,11 +208,40 @@ def test_table_missing_a_row_fails(signoff):
 
 def test_records_are_known_by_header():
     records = record_readers.read_records(RECORDS)
-    assert [os.path.basename(path) for path, _ in records["efficiency"]] == ["efficiency.csv"]
-    assert [os.path.basename(path) for path, _ in records["pv"]] == ["pv.csv"]
-    assert [os.path.basename(path) for path, _ in records["profile"]] == ["profile_step.csv"]
+    assert [os.path.basename(path) for path, _ in records["efficiency"]] == ["model_sweep.csv"]
+    assert [os.path.basename(path) for path, _ in records["pv"]] == ["model_pv_100.csv", "model_pv_30.csv"]
+    assert [os.path.basename(path) for path, _ in records["profile"]] == ["model_profile_step.csv"]
     rows = records["efficiency"][0][1]
-    assert rows[0] == {"corner": "tt", "light": 0.3, "vstor_v": 0.85, "efficiency_pct": 66.0, "cell_power_pct": 98.7}
+    assert rows[0] == {"corner": "tt", "vstor_v": 0.85, "light": 0.3, "status": "ok", "vcell_v": 0.353927,
+                       "period_ns": 3819.35, "p_cell_uw": 315.235, "p_max_uw": 315.24,
+                       "cell_power_pct": 99.9984, "p_stor_uw": 201.413, "efficiency_pct": 63.8918}
+
+
+def test_failed_point_carries_no_figures():
+    rows = record_readers.read_records(RECORDS)["efficiency"][0][1]
+    failed = record_readers.failed_points(rows)
+    assert [(row["vstor_v"], row["light"], row["status"]) for row in failed] == [(0.95, 0.6, "failed")]
+    assert failed[0]["efficiency_pct"] is None and failed[0]["cell_power_pct"] is None
+
+
+def test_pv_light_comes_from_the_comment():
+    records = record_readers.read_records(RECORDS)["pv"]
+    assert [rows[0]["light"] for _, rows in records] == [1.0, 0.3]
+    assert all(row["light"] == 0.3 for row in records[1][1])
+    assert [row["point"] for row in records[0][1]][-2:] == ["mpp", "operating"]
+
+
+def test_dark_profile_ratios_are_empty():
+    rows = record_readers.read_records(RECORDS)["profile"][0][1]
+    assert rows[-1]["p_max_uw"] == 0
+    assert rows[-1]["cell_power_pct"] is None and rows[-1]["stor_pct"] is None
+
+
+def test_committed_records_read():
+    records = record_readers.read_records(os.path.join(ROOT, "doc", "records"))
+    assert len(records["efficiency"]) == 1
+    assert [rows[0]["light"] for _, rows in records["pv"]] == [1.0, 0.3]
+    assert len(records["profile"]) == 4
 
 
 def test_absent_records_folder_gives_none(tmp_path):
@@ -180,21 +249,46 @@ def test_absent_records_folder_gives_none(tmp_path):
     assert record_readers.read_fault(str(tmp_path / "absent.txt")) is None
 
 
-@pytest.mark.parametrize("text, message", [
-    ("corner,light,efficiency\ntt,1.0,60\n", "match no kind"),
-    ("corner,light,vstor_v,efficiency_pct,cell_power_pct\ntt,1.0,0.95,sixty,99\n", "not a number"),
-    ("corner,light,vstor_v,efficiency_pct,cell_power_pct\ntt,1.0,0.95\n", "fields"),
-    ("corner,light,vstor_v,efficiency_pct,cell_power_pct\n", "no data rows"),
+@pytest.mark.parametrize("case, message", [("garbled", "is not a number"), ("missing", "match no kind")])
+def test_bad_record_case_fails(case, message):
+    with pytest.raises(RecordError, match=message):
+        record_readers.read_records(os.path.join(RECORDS, case))
+
+
+SWEEP   = "corner,vstor_v,light,status,vcell_v,period_ns,p_cell_uw,p_mpp_uw,cell_pct,p_stor_uw,eff_model_pct\n"
+PV      = "kind,vcell_v,i_cell_ma,p_cell_uw\n"
+PV_ROWS = "sweep,0,5.9,0\nsweep,0.3,5.2,1560\nmpp,0.403,4.4,1775\noperating,0.415,4.27,1770.8\n"
+PROFILE = "time_us,light,state,vcell_v,period_ns,p_cell_uw,p_mpp_uw,cell_pct,p_stor_uw,stor_pct\n"
+
+
+@pytest.mark.parametrize("files, message", [
+    ({"a.csv": "corner,light,efficiency\ntt,1.0,60\n"}, "match no kind"),
+    ({"a.csv": SWEEP + "tt,0.95,1.0,ok,0.415,515.5,1770.8,1775,99.76,sixty,61.4\n"}, "not a number"),
+    ({"a.csv": SWEEP + "tt,0.95,1.0,ok,0.415,515.5,1770.8,1775,99.76,1089.9,\n"}, "not a number"),
+    ({"a.csv": SWEEP + "tt,0.95,1.0,,0.415,515.5,1770.8,1775,99.76,1089.9,61.4\n"}, "status is empty"),
+    ({"a.csv": SWEEP + "tt,0.95,1.0,ok,0.415\n"}, "fields"),
+    ({"a.csv": SWEEP + "tt,0.95,1.0,ok,0.415,515.5,1770.8,1775,99.76,1089.9,61.4\n" * 2}, "twice"),
+    ({"a.csv": SWEEP}, "no data rows"),
+    ({"a.csv": "# mode pv, parameters model/tt.params\n" + PV + PV_ROWS}, "names no light"),
+    ({"a.csv": PV + PV_ROWS}, "names no light"),
+    ({"a.csv": "# mode pv, light 1.0\n" + PV + PV_ROWS.replace("operating", "mpp")}, "2 mpp rows"),
+    ({"a.csv": "# mode pv, light 1.0\n" + PV + PV_ROWS.replace("operating", "working")}, "none of"),
+    ({"a.csv": "# mode pv, light 1\n" + PV + PV_ROWS, "b.csv": "# mode pv, light 1.0\n" + PV + PV_ROWS},
+     "both P-V records"),
+    ({"a.csv": PROFILE + "0,1,4,0.415,515.5,1770.8,1775,nan,1089.9,61.4\n10,1,4,0.415,515.5,1770.8,1775,99.8,"
+               "1089.9,61.4\n"}, "cell_pct is not finite"),
+    ({"a.csv": PROFILE + "0,1,4,0.415,515.5,1770.8,1775,99.8,1089.9,61.4\n"}, "rise"),
 ])
-def test_garbled_record_fails(tmp_path, text, message):
-    (tmp_path / "record.csv").write_text(text)
+def test_garbled_record_fails(tmp_path, files, message):
+    for name, text in files.items():
+        (tmp_path / name).write_text(text)
     with pytest.raises(RecordError, match=message):
         record_readers.read_records(str(tmp_path))
 
 
 def test_fault_record():
     record = record_readers.read_fault(os.path.join(RECORDS, "fault_model.txt"))
-    assert record["fault"] == "share_phase"
+    assert record["fault"] == "share_wrong_phase"
     assert record["move_pts"] == pytest.approx(-5.5)
 
 

@@ -143,7 +143,7 @@ bench, the datasheet is not built, and the rows listed there are unmet.
 | `make layout` | draws the slice in Magic from the kit's generators into build/layout, with its finger-merged extraction |
 | `make extract` | extracts the drawn slice and matches it to its schematic (signoff/pwr_slice.toml) |
 | `make layout-png` | writes doc/pwr_slice_layout.png from the drawn slice |
-| `make test` | pytest: cell fit, measurement scripts, DC path count, model record driver, sign-off table and model record readers, datasheet |
+| `make test` | pytest: cell fit, measurement scripts, DC path count, model record driver, sign-off table and model record readers, datasheet, efficiency plot |
 | `make signoff` | the whole sign-off run |
 | `make model` | builds the real-number model and prints its operating point at tt, full light, 0.95 V |
 | `make model-sweep`, `model-pv`, `model-profiles` | the model's long records into doc/records |
