@@ -706,11 +706,12 @@ def section_plots(folder, out_folder, records_present):
     lines += title("9.5 Slice layout", "-")
     layout = os.path.join(folder, "pwr_slice_layout.png")
     if os.path.isfile(layout):
-        made = git(["log", "-1", "--format=%h", "--", layout], fallback="")
-        when = f"committed with {made}" if made else "not committed"
+        source = png_note.png_source(layout)
+        if not source:
+            made = git(["log", "-1", "--format=%h", "--", layout], fallback="")
+            source = f"written by make layout-png ({f'committed with {made}' if made else 'not committed'})"
         lines += figure(os.path.relpath(layout, out_folder),
-                        f"The drawn power-stage slice from its Magic layout, written by make layout-png "
-                        f"({when}).")
+                        f"The drawn power-stage slice from its Magic layout. Source: {source}.")
     else:
         lines += paragraph("The slice layout picture is not built, so this figure is missing.")
     return lines

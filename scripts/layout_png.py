@@ -9,6 +9,10 @@ import sys
 
 import klayout.lay as lay
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import plot_common  # noqa: E402
+import png_note     # noqa: E402
+
 
 def main():
     parser = argparse.ArgumentParser()
@@ -40,6 +44,10 @@ def main():
     bbox = view.active_cellview().cell.dbbox()
     height = max(200, int(args.width * bbox.height() / bbox.width()))
     view.save_image(args.out, args.width, height)
+    note = (f"drawn slice {args.gds} from make layout (layout/pwr_slice.tcl, "
+            f"{plot_common.file_commit('layout/pwr_slice.tcl')}), layout only with no simulation, "
+            "written by scripts/layout_png.py (make layout-png)")
+    png_note.add_source(args.out, note)
     print(f"layout_png: wrote {args.out} ({os.path.getsize(args.out)} bytes)")
 
 

@@ -37,3 +37,17 @@ def png_source(path):
             break
         position += 12 + length
     return None
+
+
+def add_source(path, note):
+    """Write the source note into a PNG that another tool saved, before its IEND chunk."""
+    with open(path, "rb") as handle:
+        data = handle.read()
+    if not data.startswith(PNG_MAGIC) or data[-12:-8] != b"\0\0\0\0" or data[-8:-4] != b"IEND":
+        raise NoteError(f"{path} is not a PNG file ending in IEND")
+    if png_source(path) is not None:
+        raise NoteError(f"{path} already carries a source note")
+    body = SOURCE_KEY.encode("latin-1") + b"\0" + note.encode("latin-1")
+    chunk = struct.pack(">I", len(body)) + b"tEXt" + body + struct.pack(">I", zlib.crc32(b"tEXt" + body))
+    with open(path, "wb") as handle:
+        handle.write(data[:-12] + chunk + data[-12:])

@@ -1,13 +1,17 @@
 # ------------------------------------------------------------------------
 #  test_plot_efficiency.py
-#  Efficiency plot from model records and sign-off tables
+#  Efficiency plot and the source notes of plots
 # ------------------------------------------------------------------------
 
 import os
 import subprocess
 import sys
 
+import matplotlib
 import pytest
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT  = os.path.join(ROOT, "scripts", "plot_efficiency.py")
@@ -66,3 +70,16 @@ def test_half_a_signoff_run_fails(tmp_path):
     done, out = draw(tmp_path, RECORDS, tmp_path / "signoff")
     assert done.returncode != 0
     assert not out.exists()
+
+
+def test_source_note_added_after_saving(tmp_path):
+    out = tmp_path / "picture.png"
+    figure = plt.figure(figsize=(1, 1))
+    figure.savefig(out, metadata={"Software": None})
+    plt.close(figure)
+    assert png_note.png_source(str(out)) is None
+    png_note.add_source(str(out), "drawn slice, written by scripts/layout_png.py")
+    assert png_note.png_source(str(out)) == "drawn slice, written by scripts/layout_png.py"
+    assert plt.imread(out).shape[:2] == (100, 100)
+    with pytest.raises(png_note.NoteError, match="already"):
+        png_note.add_source(str(out), "again")
