@@ -18,7 +18,7 @@ WORK    = os.path.join(ROOT, "build", "fault_model")
 RECORD  = os.path.join(ROOT, "doc", "records", "fault_model.txt")
 BENCH   = ["signoff", "sim", "signoff/roltrip.toml", "model", "--corner", "tt",
            "--at", "light=1.0", "--at", "vdd=0.95"]
-FIGURES = ("eff_model_pct", "eff_transistor_pct", "e_bp_pj", "e_drive_pj", "rfsl_ohm", "t_min_ns")
+FIGURES = ("eff_model_pct", "e_bp_pj", "e_drive_pj", "rfsl_ohm", "rssl_ohm_mhz", "t_min_ns")
 NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -26,11 +26,25 @@ class FaultError(Exception):
     pass
 
 
-def run(command, cwd, log):
+def run(command, cwd, log, may_fail=False):
     with open(log, "w") as handle:
         result = subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
+    if result.returncode != 0 and not may_fail:
         raise FaultError(f"{' '.join(command)} exited with {result.returncode}, see {log}")
+    return result.returncode
+
+
+def transistor(text):
+    """The whole macro's efficiency, or the reason that the bench gave none."""
+    match = re.search(rf"^\s*eff_transistor_pct\s*=\s*({NUMBER})\s*$", text, re.MULTILINE)
+    if match:
+        return float(match.group(1)), None
+    reasons = [line[len("model_bench: "):] for line in text.splitlines()
+               if line.startswith("model_bench: ") and " took " not in line
+               and not line.startswith("model_bench: CPU") and "parameters in" not in line]
+    if not reasons:
+        raise FaultError("the model bench printed neither eff_transistor_pct nor a reason")
+    return None, reasons[-1]
 
 
 def figures(text):
@@ -68,12 +82,19 @@ def copy_tree(name, commit, patch=None):
     return tree
 
 
-def bench(name, tree):
+def bench(name, tree, may_fail=False):
     out = os.path.join(WORK, f"{name}-run")
-    run(BENCH + ["--out", out], tree, os.path.join(WORK, f"{name}-bench.log"))
+    code = run(BENCH + ["--out", out], tree, os.path.join(WORK, f"{name}-bench.log"), may_fail)
     log = os.path.join(out, "spec", "model", "tt_light_1.0_vdd_0.95", "command.log")
     with open(log) as handle:
-        return figures(handle.read())
+        text = handle.read()
+    found = figures(text)
+    found["eff_transistor_pct"], found["reason"] = transistor(text)
+    if code == 0 and found["reason"]:
+        raise FaultError(f"{name}: the bench passed but gave no transistor figure")
+    if code != 0 and not found["reason"]:
+        raise FaultError(f"{name}: the bench failed with a transistor figure, see {log}")
+    return found
 
 
 # ------------------------------------------------------------------------
@@ -86,6 +107,11 @@ def record(commit, clean, faulty):
         f"# Model bench at tt, light 1.0, storage 0.95 V, on copies of commit {commit},",
         f"# one as committed and one with tests/faults/{FAULT}.patch applied.",
         "# Transistor figures simulate the drawn slice from its finger-merged extraction.",
+    ]
+    for label, result in (("without the fault", clean), ("with the fault", faulty)):
+        if result["reason"]:
+            lines.append(f"# Whole macro {label}: no efficiency, {result['reason']}")
+    lines += [
         f"fault                = {FAULT}",
         f"efficiency_pct       = {clean['eff_model_pct']:.3f}",
         f"efficiency_fault_pct = {faulty['eff_model_pct']:.3f}",
@@ -93,6 +119,10 @@ def record(commit, clean, faulty):
     for name in FIGURES[1:]:
         lines.append(f"{name:<20} = {clean[name]:.4g}")
         lines.append(f"{name + '_fault':<20} = {faulty[name]:.4g}")
+    if clean["eff_transistor_pct"] is not None:
+        lines.append(f"{'eff_transistor_pct':<20} = {clean['eff_transistor_pct']:.3f}")
+    if faulty["eff_transistor_pct"] is not None:
+        lines.append(f"{'eff_transistor_pct_fault':<20} = {faulty['eff_transistor_pct']:.3f}")
     return "\n".join(lines) + "\n"
 
 
@@ -106,7 +136,7 @@ def main(argv=None):
                                 capture_output=True, text=True, check=True).stdout.strip()
         os.makedirs(WORK, exist_ok=True)
         clean = bench("clean", copy_tree("clean", commit))
-        faulty = bench("fault", copy_tree("fault", commit, PATCH))
+        faulty = bench("fault", copy_tree("fault", commit, PATCH), may_fail=True)
     except (FaultError, subprocess.CalledProcessError, OSError) as error:
         print(f"fault_model: {error}", file=sys.stderr)
         return 1

@@ -25,9 +25,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # ------------------------------------------------------------------------
 
 FAST_PERIOD   = 500e-9
-SLOW_PERIOD   = 1e-6
-SLICE_STOP    = 12e-6
-SLICE_FROM    = 4e-6
+SLOW_PERIOD   = 2.5e-6
+SLICE_STOP    = 15e-6
+SLICE_FROM    = 5e-6
 LIFT_CYCLES   = 4
 SETTLE_TOL    = 0.01
 IDLE_LIGHT    = 0.15
@@ -639,10 +639,13 @@ def typ_figures(folder, setting):
     result = subprocess.run([sys.executable, MEASURE, "typ", "--from-us", str(TYP_FROM_US),
                              "--wave", wave, "--light", repr(setting.light)],
                             cwd=ROOT, capture_output=True, text=True)
+    # A failed measurement leaves the straps' powers, which set p_ctrl_w, so
+    # the model still runs; the bench then prints no comparison and fails.
+    figures = dict(spice)
     if result.returncode != 0:
-        raise BenchError(f"typ measurement failed: {result.stderr.strip() or result.stdout.strip()}")
-    figures = parse_figures(result.stdout, TYP_NAMES, where="typ measurement")
-    figures.update(spice)
+        figures["measure_error"] = result.stderr.strip() or result.stdout.strip()
+    else:
+        figures.update(parse_figures(result.stdout, TYP_NAMES, where="typ measurement"))
     return figures, elapsed
 
 
@@ -867,18 +870,23 @@ def main(argv=None):
         print(f"model_bench: CPU of every run {cpu.ru_utime + cpu.ru_stime:.1f} s", file=sys.stderr)
         print(f"model_bench: parameters in {params_path}", file=sys.stderr)
 
+        typ = results["typ"]
+        measure_error = typ.get("measure_error")
         lines = printout(params) + extra
-        lines.append(("eff_transistor_pct", f"{results['typ']['efficiency_pct']:.3f}"))
-        lines.append(("f_typ_mhz", f"{results['typ']['f_sw_mhz']:.4f}"))
-        lines.append(("vcell_typ_mv", f"{results['typ']['vcell_mean_mv']:.2f}"))
+        if not measure_error:
+            lines.append(("eff_transistor_pct", f"{typ['efficiency_pct']:.3f}"))
+            lines.append(("f_typ_mhz", f"{typ['f_sw_mhz']:.4f}"))
+            lines.append(("vcell_typ_mv", f"{typ['vcell_mean_mv']:.2f}"))
         width = max(len(name) for name, _ in lines)
         for name, text in lines:
             print(f"{name:<{width}} = {text}")
         sys.stdout.flush()
 
         eff_model = run_model(params_path, setting.light, setting.vdd, args.model)
-        error = abs(eff_model - results["typ"]["efficiency_pct"])
         print(f"{'eff_model_pct':<{width}} = {eff_model:.3f}")
+        if measure_error:
+            raise BenchError(f"typ measurement failed: {measure_error}")
+        error = abs(eff_model - typ["efficiency_pct"])
         print(f"{'eff_error_pts':<{width}} = {error:.3f}")
     except (BenchError, cell_fit.FitError, OSError, ValueError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
