@@ -824,3 +824,44 @@ narrow strap (their p+ rows carry only the overlap charge). Capacitor lanes
 of 10 um moved the stacks until the B2A riser of C2A overlapped the BB riser
 of S5B_2 in the channel, so they stay at 3 um. The rest of the difference
 stands in the open items.
+
+6 Real-number model
+===================
+
+6.1 Output impedance from the slice bench
+-----------------------------------------
+
+The slice bench drives one slice from a stiff VLOC of 1.15 V with a 25 ns
+share phase and 2.5 ns dead times, and reads 155.0 ohm for two slices at
+500 ns, against about 231 ohm that the whole macro shows at full light (typ
+bench, tt, extracted slice). With that figure and the controller's free-run
+rate the model read 67.5 % against 61.3 % on the transistors. Fix: the
+model bench drives both slices and the replica together, so VLOC is the
+replica's (1.09 V), with the controller's share phase (40.7 ns) and dead
+time (5.8 ns). The stage then reads 230.6 ohm at 500 ns.
+
+6.2 Shortest period from the free-running controller
+----------------------------------------------------
+
+The controller alone, with its 95 % checks held true, runs at 399 ns,
+while the whole macro runs at 515.5 ns at full light, because each check
+waits for its capacitor. A model with 147 ns phases (the free run's P1 and
+P3) switches much faster than the transistors wherever the cell sits above
+the reference. Taking the period from the whole macro's run instead made
+the comparison partly circular. Fix: the free run's P1 and P3 are stretched
+to the time that C1A takes to reach 95 % of VCELL in the slice run (163.8 ns)
+plus the comparator's delay from the cmp deck (32.0 ns), which gives
+496.0 ns. The model then reads 61.44 % against 61.31 % (model bench, tt).
+
+6.3 Slow-switching point at 1 us
+--------------------------------
+
+With the second slice run at 1 us the stage read 231.3 against 230.5 ohm at
+500 ns, so the fit put nearly all of the impedance in rfsl_ohm (rssl_ohm_hz
+2.2e7 ohm Hz). The full-light figure was unaffected, but after the step to
+30 % light the model read 72.98 % against 66.51 % on the transistors (step
+bench, tt, skew 0). The controller's fixed share phase and dead times take a
+larger part of the shorter period, which hides the rise of the impedance
+between the two points. Fix: the slow point at 2.5 us, near the rate at
+30 % light. The stage reads 506.6 ohm there, rssl_ohm_hz becomes 1.84e8 ohm
+Hz, and the model reads 65.64 % after the step.

@@ -113,6 +113,29 @@ here is optimistic by that much (open item slice-wiring). The bias start is read
 the enable comparator's trickle line. Further block figures are in
 doc/measurements.rst.
 
+## Planted faults
+
+Each planted fault is a patch in tests/faults/ that the sign-off run applies
+to a copy of the project, and each must fail the check named in the
+following table. The figures come from `signoff run signoff/roltrip.toml
+--only faults` on commit 7b02d5d and from the slice's own sign-off run.
+
+| Fault | Slip | Caught by | Figure with the fault |
+|---|---|---|---|
+| controller_p2_turn_on | the first buffer of P2 gets a short PMOS, so P2 no longer turns on late | dead_time | -0.61 ns at fast_hot (at least 2 ns) |
+| share_wrong_phase | the gates of the share switch SH1 are wired to nL3, the third phase's low-side drive, in place of nS | charge_reuse | 0.601 to 0.635 at the three corners (at most 0.6) |
+| slice_ring_strap | the n-well ring of C2A is strapped to BA in the layout script | LVS of signoff/pwr_slice.toml | mismatch |
+
+The share-phase fault also moves the model. `make fault-model` runs the
+model bench at tt on two copies of commit e2e1588, one with the patch
+(doc/records/fault_model.txt). The model's efficiency falls from 61.44 to
+31.60 %, because SH1 now shorts the two halves' bottom plates in P3: the
+input drawn beyond three times the output charge rises from 61.9 to
+538.6 pJ a cycle, the bottom-plate loss from 82.6 to 86.2 pJ and the
+stage's fast-switching impedance from 211.4 to 380.5 ohm. The whole macro
+with the fault reads 4.2 and 6.6 % in the two halves of its window, so the
+model bench fails there (as it must) after printing the model's figure.
+
 ## Set-up
 
 Two commands set up a fresh machine with the tools below and run the work.
@@ -215,15 +238,15 @@ and its first lines give the bench and run behind every value.
 | pilot_area | | pilot area over the main cell's | 0.01 |
 | k_fraction | | fraction of the pilot's Voc that the loop tracks | 0.62 |
 | rstor_ohm | ohm | series resistance of the storage element | 20 |
-| c_cell_f | F | capacitance on the cell node | 6.92e-9 |
-| rssl_ohm_hz | ohm Hz | slow-switching impedance times the rate, whole stage | 1.945e8 |
-| rfsl_ohm | ohm | fast-switching impedance, whole stage | 208.6 |
-| e_bp_j | J | energy drawn from the cell per cycle beyond three times the output charge (bottom plates, other plate charge, drivers), whole stage | 1.303e-10 |
-| e_drive_j | J | replica input per cycle, including the high-side gates | 1.915e-11 |
+| c_cell_f | F | capacitance on the cell node | 6.936e-9 |
+| rssl_ohm_hz | ohm Hz | slow-switching impedance times the rate, whole stage | 1.842e8 |
+| rfsl_ohm | ohm | fast-switching impedance, whole stage | 211.4 |
+| e_bp_j | J | bottom-plate loss per cycle with the share phase, whole stage | 8.259e-11 |
+| e_drive_j | J | replica input per cycle, including the high-side gates, plus the slices' input beyond three times the output charge and the bottom plates | 6.190e-11 |
 | p_ctrl_w | W | comparators, controller, bias, sense and start-up, from storage | 26.7e-6 |
-| p_idle_w | W | draw from storage in dark, power-down and dim | 0.31e-6 |
-| t_min_s | s | shortest period | 515.5e-9 |
-| t_max_s | s | longest period, set by the timeouts | 4.9e-6 |
+| p_idle_w | W | draw from storage in dark, power-down and dim | 0.075e-6 |
+| t_min_s | s | shortest period | 496.0e-9 |
+| t_max_s | s | longest period, set by the timeouts | 2.613e-6 |
 | rate_step | | change of the period per cycle | 0.05 |
 | v_light_v | V | light threshold on the pilot's Voc | 0.371 |
 | ce_on_ratio | | CE rises at this 3 k Vpilot / VSTOR | 1.0853 |
@@ -268,60 +291,64 @@ voltage and Voc to within 0.05 % of the fit's figures in spice/cell.json,
 and `make model-profiles` runs four profiles at
 0.95 V: a step from 100 to 30 % light and back, a ramp from 30 to 100 % over
 5 ms, a 100 Hz flicker of 20 % depth on full light, and a wake profile with
-power-down and darkness. Only model/tt.params exists. Parameter sets for
-slow_cold and fast_hot are missing, because the project holds no cell
-voltage and rate of the whole macro at slow_cold and no split of the
-control power off tt, from which rfsl_ohm, t_min_s and p_ctrl_w are set at
-tt.
+power-down and darkness.
+
+The model bench (`model` in signoff/roltrip.toml) takes the parameters at
+the corner that signoff gives from transistor runs of its own, all on the
+drawn slice's finger-merged extraction with every other block from its
+sheet: both slices with the replica at 500 ns and 2.5 us, the share phase
+with and without its pulse (rssl_ohm_hz, rfsl_ohm, e_bp_j, e_drive_j), the
+controller's free run and timeouts, the comparator's delay and the 95 %
+charge time of C1A (t_min_s, t_max_s), the drain deck in Dim (p_idle_w), the
+capacitance at VCELL, and the control straps of its own whole-macro run
+(p_ctrl_w). That whole-macro run at full light and 0.95 V also gives
+eff_transistor_pct, the figure that the model is held to. model/tt.params is
+the file that the bench wrote at tt, and the records use it. The start-up
+group of keys is copied from model/tt.params, because it times only the
+start, which the bench's window excludes. The shortest period is the
+controller's free run (399 ns, P1 and P3 of 147 ns) with P1 and P3 stretched
+to the 163.8 ns that C1A takes to reach 95 % of VCELL plus 32.0 ns of
+comparator delay, so 496.0 ns, against the 515.5 ns (1.94 MHz) of the whole
+macro. The slice bench's own 155.0 ohm for two slices (stiff 1.15 V VLOC,
+25 ns share, 2.5 ns dead time) would give 67.5 %, so the model bench drives
+the slices with the replica's VLOC (1.09 V) and the controller's share
+(40.7 ns) and dead time (5.8 ns), which gives 230.6 ohm.
 
 The following table compares the model with the transistors where the
-transistors have a figure. The model figures come from `make model-sweep`
-and `make model-profiles` with model/tt.params, as recorded in doc/records.
-The efficiency at full light is the typ bench's from the Results above. The
-step figures come from one run of the step bench at tt, skew 0 and 0.95 V
-(`signoff sim signoff/roltrip.toml step --corner tt --at skew=0 --at
-vdd=0.95` on commit 268f7d5), read from 50 to 60 us after the step, and the
-wake is the worst of the Results. Every transistor figure simulates the
-drawn slice from its finger-merged extraction.
+transistors have a figure. The model figures come from `make model`,
+`make model-sweep` and `make model-profiles` with model/tt.params, as
+recorded in doc/records. The efficiency at full light is the model bench's
+own whole-macro run at tt. The step figures come from one run of the step
+bench at tt, skew 0 and 0.95 V (`signoff sim signoff/roltrip.toml step
+--corner tt --at skew=0 --at vdd=0.95` on commit 268f7d5), read from 50 to
+60 us after the step, and the wake is the worst of the Results. Every
+transistor figure simulates the drawn slice from its finger-merged
+extraction.
 
 | Figure | Model, tt | Transistors | Difference |
 |---|---|---|---|
-| efficiency, full light, 0.95 V | 61.40 % | 61.3 % (typ bench, tt) | +0.10 points |
+| efficiency, full light, 0.95 V | 61.44 % | 61.31 % (model bench, tt) | +0.13 points |
 | cell power after the step to 30 %, 0.95 V | 100.0 % | 99.83 % (step bench, tt) | +0.17 points |
-| efficiency after the step to 30 %, 0.95 V | 64.54 % | 66.51 % (step bench, tt) | -1.97 points |
-| cell voltage after the step to 30 % | 353.6 mV | 354.1 mV (step bench, tt) | -0.5 mV |
-| rate after the step to 30 % | 0.503 MHz | 0.394 MHz (step bench, tt) | +28 % |
+| efficiency after the step to 30 %, 0.95 V | 65.64 % | 66.51 % (step bench, tt) | -0.87 points |
+| cell voltage after the step to 30 % | 353.8 mV | 354.1 mV (step bench, tt) | -0.3 mV |
+| rate after the step to 30 % | 0.483 MHz | 0.394 MHz (step bench, tt) | +23 % |
 | wake, cell power at 90 % after PD is released | 12.5 us | 16.9 us (worst, slow_cold) | -4.4 us |
 
-At tt and full light the agreement is partly built in. rfsl_ohm and t_min_s
-are set from the typ bench's own operating point (415 mV, 1.94 MHz), so there
-the comparison tests only the loss terms, which come from block benches.
-Three model runs with one value changed each (scratch parameter files, not
-committed) show how much the figure depends on them. With the slice bench's
-Rout (155.0 ohm for two slices at 500 ns, rfsl_ohm 120.7) and the controller
-bench's highest rate (t_min_s 396.8 ns) the model reads 67.54 % at 404.2 mV
-and 1.40 MHz. With t_min_s alone from the controller bench it reads 59.18 %,
-and with e_bp_j from the bottom-plate loss alone (8.20e-11 J) it reads
-64.51 %. The slice bench drives the stage from a stiff source at a fixed
-cycle, and its Rout is 1.49 times lower than the whole macro shows. The
-step bench's full-light part reads 61.32 %, 415.0 mV and 1.94 MHz, the same
-operating point as the typ bench.
+A slow point at 1 us in place of 2.5 us put nearly all of the impedance in
+rfsl_ohm (230.5 and 231.3 ohm at the two periods) and read 72.98 % after the
+step to 30 %, 6.47 points above the transistors, although the full-light
+figure moved by 0.01 point only. At 2.5 us the stage reads 506.6 ohm, and
+rssl_ohm_hz (1.84e8 ohm Hz) is then within 6 % of the estimate from the
+capacitance alone. The wake row compares the tt model with the worst
+corner, because the project holds no wake figure at tt.
 
-At 30 % light the model tracks the same cell voltage but switches 28 %
-faster than the transistors, so its stage loss is higher and its efficiency
-1.97 points lower. Its slow-switching impedance comes from the capacitance
-alone, while the transistors hold that cell voltage at 0.394 MHz with about
-a fifth less impedance than rssl_ohm_hz gives there. The wake row compares
-the tt model with the worst corner, because the project holds no wake
-figure at tt.
-
-The model is not yet a bench of signoff/roltrip.toml, so model_agreement
-stays unmeasured in sign-off, and .ci/run does not install Verilator (the
-model was built here with Verilator 5.046). The model holds no mismatch
-skew, no delay of VR on its divider and no VS filter (it compares the cycle
-mean directly), and the fitted cell's own maximum-power voltage departs from
-0.62 Voc between the two fitted light levels, so the model's cell power is
-96.1 % at 50 % light and 97.6 % at 70 % (model-sweep record).
+Only model/tt.params exists. The bench runs at tt alone, because the row
+model_agreement holds at tt, so sets for slow_cold and fast_hot are not
+made. The model holds no mismatch skew, no delay of VR on its divider and no
+VS filter (it compares the cycle mean directly), and the fitted cell's own
+maximum-power voltage departs from 0.62 Voc between the two fitted light
+levels, so the model's cell power falls to about 96 % at 50 % light
+(model-sweep record).
 
 ## Layout of the repository
 
