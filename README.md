@@ -145,7 +145,7 @@ the second runs the tests.
     .ci/run
     make test
 
-The project needs ngspice, xschem, Magic, Netgen, KLayout, the sky130A PDK
+The project needs ngspice, xschem, Magic, Netgen, KLayout, Verilator, the sky130A PDK
 under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, and
 `signoff`, the sign-off command installed on this machine. `signoff run
 signoff/roltrip.toml` runs every bench at the tt, slow_cold and fast_hot
@@ -153,8 +153,8 @@ corners and judges every row; its last line is the verdict, and only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending, which CI prints. `signoff run signoff/pwr_slice.toml` signs
 off the drawn slice alone (DRC, LVS, its row and its planted fault). The
-macro is at SIGNOFF OPEN: the real-number model is not yet a sign-off
-bench, the datasheet is not built, and the rows listed there are unmet.
+project's own open items (keys without a colon) stand in the same file and
+are printed with it, although signoff does not judge them.
 
 ## Make targets
 
