@@ -164,7 +164,7 @@ def test_committed_records_build(signoff):
     assert done.returncode == 0, done.stderr
     text = (signoff / "datasheet.rst").read_text()
     assert "doc/records/model_sweep.csv" in text
-    assert "share-phase fault is not measured" in text
+    assert "-29.84 points (61.44 to 31.60 %)" in text
 
 
 @pytest.mark.parametrize("case, message", [("garbled", "eff_model_pct '61.4O48' is not a number"),
