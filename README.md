@@ -51,9 +51,12 @@ logic check as not applicable.
 
 ## Results
 
+The datasheet (doc/datasheet.rst, built by `make datasheet` from the sign-off
+run below) gives the pins, conditions, states and characteristics.
+
 The following table gives the figures of the specification's rows, from the
 sign-off run `signoff run signoff/roltrip.toml` inside `.ci/run` on a clean
-clone of commit 63aa695. Every whole-macro bench simulates the drawn slice
+clone of commit 1245f75, which ended in SIGNOFF PASS. Every whole-macro bench simulates the drawn slice
 from its finger-merged extraction, and every other block as transistors from
 its sheet. Each figure is the worst over the three corners (tt, slow_cold,
 fast_hot) and the conditions of its row, unless the row names one corner.
@@ -61,19 +64,19 @@ fast_hot) and the conditions of its row, unless the row names one corner.
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
 | efficiency_typ | at least 60 % | 61.3 % | tt | typ bench, extracted slice |
-| efficiency | at least 50 % | 59.3 % | fast_hot | typ bench, extracted slice |
+| efficiency | at least 50 % | 59.2 % | fast_hot | typ bench, extracted slice |
 | efficiency_extracted (stretch) | at least 66 % | 61.3 %, unmet | tt | typ bench, extracted slice |
 | cell_power_full | at least 90 % | 95.3 % | tt, skew +3, 0.85 V | step bench, extracted slice |
 | cell_power_dim | at least 90 % | 99.1 % | fast_hot, skew +3, 0.85 V | step bench, extracted slice |
-| cold_start | at most 100 us | 36.2 us | slow_cold | coldstart bench, extracted slice |
+| cold_start | at most 100 us | 35.9 us | slow_cold | coldstart bench, extracted slice |
 | cold_start_dim (stretch) | at most 100 us | 45.9 us | slow_cold | coldstart bench, extracted slice |
 | bias_startup | at most 20 us | 3.67 us | slow_cold | coldstart bench, extracted slice |
 | bias_stability | at most 0.8 | 0.495 | slow_cold | bias bench, schematic |
 | wake | at most 50 us | 16.9 us | slow_cold, full light | wake bench, extracted slice |
 | drain_dark | at most 5 uA | 3.30 uA | fast_hot | drain bench, extracted slice |
-| drain_pd | at most 5 uA | 3.60 uA | fast_hot | drain bench, extracted slice |
+| drain_pd | at most 5 uA | 3.58 uA | fast_hot | drain bench, extracted slice |
 | control_power | at most 70 uW | 66.1 uW | tt | typ bench, extracted slice |
-| model_agreement | at most 3 points | not measured, the model is not written yet | | |
+| model_agreement | at most 3 points | 0.136 points (model 61.44 %, transistors 61.30 %) | tt | model bench, model against its own whole-macro run on the extracted slice |
 
 The step rows run at a skew of three times CM's whole input-referred sigma
 (1.582 mV, from the offset bench's 30 fixed-seed samples at tt in the same
@@ -86,11 +89,11 @@ from the same run, and charge_reuse from the run of signoff/pwr_slice.toml.
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
 | charge_reuse, bottom-plate loss shared over not shared | at most 0.6 | 0.559 | slow_cold | slice bench, extracted slice |
-| drain_dim, light 0.1 to 0.25, storage 0.85 and 0.95 V | at most 5 uA | 4.59 uA (-53.2 uA where 25 % light enables at 0.85 V) | fast_hot, 0.25, 0.95 V | drain bench, extracted slice |
+| drain_dim, light 0.1 to 0.25, storage 0.85 and 0.95 V | at most 5 uA | 4.60 uA (-138.4 uA where 25 % light enables at 0.85 V) | fast_hot, 0.25, 0.95 V | drain bench, extracted slice |
 | eff_dim, efficiency after the step to 30 % light | at least 55 % | 56.5 % | fast_hot, skew -3, 0.95 V | step bench, extracted slice |
 | cmp_offset, CM at 3 sigma | at most 6 mV | 5.06 mV | tt | offset bench, schematic |
 | vloc_limit_typ | at most 1.8 V | 1.753 V | slow_cold | typ bench, extracted slice |
-| vloc_limit_cold | at most 1.8 V | 1.736 V | slow_cold | coldstart bench, extracted slice |
+| vloc_limit_cold | at most 1.8 V | 1.732 V | slow_cold | coldstart bench, extracted slice |
 | vloc_limit_wake | at most 1.8 V | 1.738 V | slow_cold, full light | wake bench, extracted slice |
 | check_delay, 95 % check through its dividers | at most 60 ns | 54.4 ns | slow_cold | cmp bench, schematic |
 | dead_time | at least 2 ns | 2.98 ns | fast_hot | controller bench, schematic |
@@ -170,6 +173,7 @@ are printed with it, although signoff does not judge them.
 | `make signoff` | the whole sign-off run |
 | `make model` | builds the real-number model and prints its operating point at tt, full light, 0.95 V |
 | `make model-sweep`, `model-pv`, `model-profiles` | the model's long records into doc/records |
+| `make fault-model` | the model bench at tt on two copies of HEAD, one with the share-phase fault, into doc/records/fault_model.txt (about 30 minutes on two cores) |
 | `make datasheet` | writes doc/datasheet.rst, doc/efficiency.png and doc/cell_pv.png from the sign-off run in build/signoff, the cell model and the model's records in doc/records (`COMMIT=` names the run's commit where it is not HEAD) |
 | `make plot-efficiency` | writes doc/efficiency.png from the model's sweep record and, where the sign-off run's tables are in build/signoff, the transistor figures |
 | `make plot-cell` | writes doc/cell_pv.png from the cell model |
@@ -362,7 +366,7 @@ levels, so the model's cell power falls to about 96 % at 50 % light
 | layout/ | slice layout script |
 | signoff/ | configuration, locked limits, open items |
 | tests/ | pytest cases; inputs written here are in tests/cases/, planted faults in tests/faults/ |
-| doc/ | measurements, design review, failures, the model's records (doc/records), the datasheet's plots and the slice layout's picture |
+| doc/ | datasheet (generated), measurements, design review, failures, the model's records (doc/records), the datasheet's plots and the slice layout's picture |
 
 ## Simulation time
 
@@ -372,44 +376,41 @@ to 11 CPU seconds per simulated microsecond at tt while it switches at full
 light with the drawn slice's finger-merged extraction (typ bench), against
 7 to 8 s on the sheet.
 
-On a clean clone of commit 63aa695 with an empty HOME, `.ci/run` took 3049 s
-of wall time on an 8-core machine, against the 45 minutes of its budget, and
-exited 0. The two sign-off runs go side by side, and the tests run beside
-them. The slice's own run took DRC 198 s, extraction 76 s, LVS 83 s, its row
-137 s and its planted fault 165 s, and ended in SIGNOFF PASS. The macro's run
-extracted the slice in 70 s, its spec check took 2873 s and its planted fault
-117 s, and it ended in SIGNOFF OPEN. The machine was slower that evening than
-in the CI run on commit a474359 (2843 s): the same typ deck of that run at
-tt, alone on the idle machine, took 280 s in the afternoon and 591 s after
-this CI run, and the unchanged drain bench took 1431 CPU s against 697.
+On a clean clone of commit 1245f75 with an empty HOME, `.ci/run` took 2258 s
+of wall time on an 8-core machine, against the 45 minutes of its budget and
+the 30 minutes that it aims at, and exited 0. The two sign-off runs go side
+by side, and the tests run beside them (208 passed in 92 s). The slice's own
+run took DRC 213 s, extraction 76 s, LVS 85 s, its row 147 s and its planted
+fault 152 s, and ended in SIGNOFF PASS. The macro's spec check took 2009 s
+and its two planted faults 164 s, and it ended in SIGNOFF PASS.
 
-The following table gives each bench's CPU time in the macro's run, the sum
-of its runs' elapsed times (one ngspice thread a run, eight runs side by
-side), against the CI run on commit a474359.
+The following table gives each bench's time in the macro's run, the sum of
+its runs' elapsed times (one ngspice thread a run, eight runs side by side),
+read from the run folders' file times, against the CI run on commit 63aa695.
+The model bench is one command that runs two ngspice at once, so its CPU time
+is about 1.5 times its elapsed time (12 min 43 s of CPU for 7 min 39 s in a
+`signoff sim` run at tt).
 
-| Bench | Runs | CPU s, 63aa695 | CPU s, a474359 | Longest run, s |
+| Bench | Runs | Elapsed s, 1245f75 | CPU s, 63aa695 | Longest run, s |
 |---|---|---|---|---|
-| step | 12 | 12162 | 7114 | 1240 |
-| coldstart | 6 | 2819 | 3491 | 649 |
-| typ | 3 | 2219 | 1157 | 887 |
-| drain | 27 | 1431 | 697 | 118 |
-| wake | 6 | 1326 | 2205 | 320 |
-| offset | 30 | 1275 | 1538 | 52 |
-| controller | 3 | 345 | 297 | 117 |
-| slice | 3 | 118 | 96 | 41 |
-| cmp | 3 | 74 | 61 | 25 |
-| bias | 3 | 44 | 30 | 16 |
-| startup | 3 | 20 | 17 | 7 |
-| all | 99 | 21833 | 16703 | |
+| step | 12 | 7067 | 12162 | 719 |
+| coldstart | 6 | 1692 | 2819 | 401 |
+| drain | 27 | 1677 | 1431 | 176 |
+| typ | 3 | 1250 | 2219 | 486 |
+| offset | 30 | 1241 | 1275 | 54 |
+| wake | 6 | 957 | 1326 | 228 |
+| model | 1 | 522 | | 522 |
+| controller | 3 | 304 | 345 | 107 |
+| slice | 3 | 120 | 118 | 41 |
+| cmp | 3 | 68 | 74 | 23 |
+| bias | 3 | 29 | 44 | 10 |
+| startup | 3 | 19 | 20 | 8 |
+| all | 100 | 14946 | 21833 | |
 
-The cold-start and wake benches now stop once their figures are decided
-(4145 against 5696 CPU s for their twelve runs on the slower machine; the
-cold start at tt took 183 s against 1030 s for the old deck in `signoff sim`
-runs side by side), the offset bench paces CE's sweep by the pilot's
-headroom, and the drawn slice's Magic checks (DRC, extraction, LVS and the
-planted fault) fell from 2528 to 522 s, so the macro's benches start about
-7 minutes earlier. The step bench's twelve runs of 95 us
-remain the longest part.
+The machine ran faster than in the run on 63aa695, so most benches took less
+than there with unchanged decks. The drain bench now runs on to 40 us where
+the light has enabled the macro by 20 us (design failures, 4.18). The step
+bench's twelve runs of 95 us remain the longest part.
 
 ## History
 
