@@ -383,6 +383,11 @@ by side, and the tests run beside them (208 passed in 92 s). The slice's own
 run took DRC 213 s, extraction 76 s, LVS 85 s, its row 147 s and its planted
 fault 152 s, and ended in SIGNOFF PASS. The macro's spec check took 2009 s
 and its two planted faults 164 s, and it ended in SIGNOFF PASS.
+A second `.ci/run` on a clean clone of commit 659dede, which changed only
+documents and the project's own open items, took 2080 s and ended the same
+way on both configurations. Its figures differ from the first run's by at
+most 0.36 us (cold_start 36.21 us) and 0.1 uA (drain_dim 4.50 uA), and
+model_agreement read 0.132 points.
 
 The following table gives each bench's time in the macro's run, the sum of
 its runs' elapsed times (one ngspice thread a run, eight runs side by side),
