@@ -17,6 +17,7 @@ import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import cell_fit  # noqa: E402
+import model_records  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -832,13 +833,12 @@ def startup_parameters(path=MODEL_TT):
 def run_model(params_path, light, vstor, binary=MODEL_BINARY):
     if not os.path.isfile(binary) or not os.access(binary, os.X_OK):
         raise BenchError(f"{binary} is missing; build the model first")
-    result = subprocess.run([binary, f"+params={params_path}", "+mode=op",
-                             f"+light={light:g}", f"+vstor={vstor:g}", "+verilator+quiet"],
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        output = (result.stdout + result.stderr).strip()
-        raise BenchError(f"the model exited with {result.returncode}: {output[-300:]}")
-    return parse_figures(result.stdout, ("eff_model_pct",), where="model output")["eff_model_pct"]
+    try:
+        figures = model_records.run_model(binary, params_path, "op", ("eff_model_pct",),
+                                          light=f"{light:g}", vstor=f"{vstor:g}")
+    except model_records.RecordError as error:
+        raise BenchError(f"the model: {error}") from None
+    return figures["eff_model_pct"]
 
 
 # ------------------------------------------------------------------------
