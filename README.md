@@ -309,7 +309,11 @@ capacitance at VCELL, and the control straps of its own whole-macro run
 eff_transistor_pct, the figure that the model is held to. model/tt.params is
 the file that the bench wrote at tt, and the records use it. The start-up
 group of keys is copied from model/tt.params, because it times only the
-start, which the bench's window excludes. The shortest period is the
+start, which the bench's window excludes. The figures of this paragraph
+come from `signoff sim signoff/roltrip.toml model --corner tt --at light=1.0
+--at vdd=0.95` on the code of commit 08d0ee1 (transistors, extracted slice),
+except the 67.5 %, which is a model run with the slice bench's figure
+(model). The shortest period is the
 controller's free run (399 ns, P1 and P3 of 147 ns) with P1 and P3 stretched
 to the 163.8 ns that C1A takes to reach 95 % of VCELL plus 32.0 ns of
 comparator delay, so 496.0 ns, against the 515.5 ns (1.94 MHz) of the whole
@@ -322,7 +326,8 @@ The following table compares the model with the transistors where the
 transistors have a figure. The model figures come from `make model`,
 `make model-sweep` and `make model-profiles` with model/tt.params, as
 recorded in doc/records. The efficiency at full light is the model bench's
-own whole-macro run at tt. The step figures come from one run of the step
+own whole-macro run at tt in the `signoff sim` run on the code of 08d0ee1
+named above. The step figures come from one run of the step
 bench at tt, skew 0 and 0.95 V (`signoff sim signoff/roltrip.toml step
 --corner tt --at skew=0 --at vdd=0.95` on commit 268f7d5), read from 50 to
 60 us after the step, and the wake is the worst of the Results. Every
