@@ -8,7 +8,9 @@ drain -- storage current in the dark, dim light and power-down
 .csparam tstop = 40u
 
 * ---------------------------------------------------------------- cell, pilot, storage
-Vlight lightnode 0 dc {light}
+* dark operating point, light up at tlight
+.param tlight = 1u
+Vlight lightnode 0 pwl(0 0 {tlight} {light})
 Xcell  cellp 0 lightnode acell
 Vicell cellp cellnode dc 0
 Xpilot pilotnode 0 lightnode apilot
@@ -22,7 +24,8 @@ Rpd pdsrc pdnode 1k
 Xtop cellnode pilotnode stornode 0 pdnode roltrip
 
 * ---------------------------------------------------------------- enable seen
-* enseen latches once ENC rises, and stopnode ends an idle run at tidle
+* enseen sums ENC's high time (1 V a us); below 0.5 us of it
+* stopnode ends the run at tidle
 .param tidle = 20u
 Bseen 0 enseen i = (v(xtop.enc) > 0.5*v(storsrc) && v(enseen) < 1) ? 1m : 0
 Cseen enseen 0 1n
