@@ -307,7 +307,9 @@ charge time of C1A (t_min_s, t_max_s), the drain deck in Dim (p_idle_w), the
 capacitance at VCELL, and the control straps of its own whole-macro run
 (p_ctrl_w). That whole-macro run at full light and 0.95 V also gives
 eff_transistor_pct, the figure that the model is held to. model/tt.params is
-the file that the bench wrote at tt, and the records use it. The start-up
+the file that the bench wrote at tt, with p_idle_w from a later run of the
+same bench after the drain deck began to start in the dark (design failures,
+4.19), and the records use it. The start-up
 group of keys is copied from model/tt.params, because it times only the
 start, which the bench's window excludes. The figures of this paragraph
 come from `signoff sim signoff/roltrip.toml model --corner tt --at light=1.0
@@ -418,8 +420,8 @@ is about 1.5 times its elapsed time (12 min 43 s of CPU for 7 min 39 s in a
 | all | 100 | 14946 | 21833 | |
 
 The machine ran faster than in the run on 63aa695, so most benches took less
-than there with unchanged decks. The drain bench now runs on to 40 us where
-the light has enabled the macro by 20 us (design failures, 4.18). The step
+than there with unchanged decks. The drain bench runs on to 40 us where
+ENC has risen by 20 us (design failures, 4.18). The step
 bench's twelve runs of 95 us remain the longest part.
 
 ## History
