@@ -56,7 +56,7 @@ run below) gives the pins, conditions, states and characteristics.
 
 The following table gives the figures of the specification's rows, from the
 sign-off run `signoff run signoff/roltrip.toml` inside `.ci/run` on a clean
-clone of commit 1245f75, which ended in SIGNOFF PASS. Every whole-macro bench simulates the drawn slice
+clone of commit abd15ad, which ended in SIGNOFF PASS. Every whole-macro bench simulates the drawn slice
 from its finger-merged extraction, and every other block as transistors from
 its sheet. Each figure is the worst over the three corners (tt, slow_cold,
 fast_hot) and the conditions of its row, unless the row names one corner.
@@ -68,14 +68,14 @@ fast_hot) and the conditions of its row, unless the row names one corner.
 | efficiency_extracted (stretch) | at least 66 % | 61.3 %, unmet | tt | typ bench, extracted slice |
 | cell_power_full | at least 90 % | 95.3 % | tt, skew +3, 0.85 V | step bench, extracted slice |
 | cell_power_dim | at least 90 % | 99.1 % | fast_hot, skew +3, 0.85 V | step bench, extracted slice |
-| cold_start | at most 100 us | 35.9 us | slow_cold | coldstart bench, extracted slice |
+| cold_start | at most 100 us | 36.2 us | slow_cold | coldstart bench, extracted slice |
 | cold_start_dim (stretch) | at most 100 us | 45.9 us | slow_cold | coldstart bench, extracted slice |
 | bias_startup | at most 20 us | 3.67 us | slow_cold | coldstart bench, extracted slice |
 | bias_stability | at most 0.8 | 0.495 | slow_cold | bias bench, schematic |
 | wake | at most 50 us | 16.9 us | slow_cold, full light | wake bench, extracted slice |
 | drain_dark | at most 5 uA | 3.30 uA | fast_hot | drain bench, extracted slice |
-| drain_pd | at most 5 uA | 3.58 uA | fast_hot | drain bench, extracted slice |
-| control_power | at most 70 uW | 66.1 uW | tt | typ bench, extracted slice |
+| drain_pd | at most 5 uA | 3.15 uA | fast_hot | drain bench, extracted slice |
+| control_power | at most 70 uW | 66.2 uW | tt | typ bench, extracted slice |
 | model_agreement | at most 3 points | 0.136 points (model 61.44 %, transistors 61.30 %) | tt | model bench, model against its own whole-macro run on the extracted slice |
 
 The step rows run at a skew of three times CM's whole input-referred sigma
@@ -89,11 +89,11 @@ from the same run, and charge_reuse from the run of signoff/pwr_slice.toml.
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
 | charge_reuse, bottom-plate loss shared over not shared | at most 0.6 | 0.559 | slow_cold | slice bench, extracted slice |
-| drain_dim, light 0.1 to 0.25, storage 0.85 and 0.95 V | at most 5 uA | 4.60 uA (-138.4 uA where 25 % light enables at 0.85 V) | fast_hot, 0.25, 0.95 V | drain bench, extracted slice |
-| eff_dim, efficiency after the step to 30 % light | at least 55 % | 56.5 % | fast_hot, skew -3, 0.95 V | step bench, extracted slice |
+| drain_dim, light 0.1 to 0.25 after a rise from dark, storage 0.85 and 0.95 V | at most 5 uA | 4.27 uA | fast_hot, 0.2, 0.95 V | drain bench, extracted slice |
+| eff_dim, efficiency after the step to 30 % light | at least 55 % | 56.6 % | fast_hot, skew -3, 0.95 V | step bench, extracted slice |
 | cmp_offset, CM at 3 sigma | at most 6 mV | 5.06 mV | tt | offset bench, schematic |
 | vloc_limit_typ | at most 1.8 V | 1.753 V | slow_cold | typ bench, extracted slice |
-| vloc_limit_cold | at most 1.8 V | 1.732 V | slow_cold | coldstart bench, extracted slice |
+| vloc_limit_cold | at most 1.8 V | 1.736 V | slow_cold | coldstart bench, extracted slice |
 | vloc_limit_wake | at most 1.8 V | 1.738 V | slow_cold, full light | wake bench, extracted slice |
 | check_delay, 95 % check through its dividers | at most 60 ns | 54.4 ns | slow_cold | cmp bench, schematic |
 | dead_time | at least 2 ns | 2.98 ns | fast_hot | controller bench, schematic |
@@ -383,18 +383,17 @@ to 11 CPU seconds per simulated microsecond at tt while it switches at full
 light with the drawn slice's finger-merged extraction (typ bench), against
 7 to 8 s on the sheet.
 
-On a clean clone of commit 1245f75 with an empty HOME, `.ci/run` took 2258 s
+On a clean clone of commit abd15ad with an empty HOME, `.ci/run` took 2269 s
 of wall time on an 8-core machine, against the 45 minutes of its budget and
 the 30 minutes that it aims at, and exited 0. The two sign-off runs go side
-by side, and the tests run beside them (208 passed in 92 s). The slice's own
-run took DRC 213 s, extraction 76 s, LVS 85 s, its row 147 s and its planted
-fault 152 s, and ended in SIGNOFF PASS. The macro's spec check took 2009 s
-and its two planted faults 164 s, and it ended in SIGNOFF PASS.
-A second `.ci/run` on a clean clone of commit 659dede, which changed only
-documents and the project's own open items, took 2080 s and ended the same
-way on both configurations. Its figures differ from the first run's by at
-most 0.36 us (cold_start 36.21 us) and 0.1 uA (drain_dim 4.50 uA), and
-model_agreement read 0.132 points.
+by side, and the tests run beside them (208 passed in 113 s). The slice's own
+run took DRC 225 s, extraction 89 s, LVS 102 s, its row 143 s and its planted
+fault 147 s, and ended in SIGNOFF PASS. The macro's spec check took 1990 s
+and its two planted faults 183 s, and it ended in SIGNOFF PASS. The CI run
+on commit 4a94452 on another machine had failed on one drain run that did
+not finish in 20 minutes; the drain bench now starts in the dark (design
+failures, 4.19). Earlier runs here on clean clones of 1245f75 and 659dede
+took 2258 and 2080 s and ended the same way.
 
 The following table gives each bench's time in the macro's run, the sum of
 its runs' elapsed times (one ngspice thread a run, eight runs side by side),
@@ -403,25 +402,27 @@ The model bench is one command that runs two ngspice at once, so its CPU time
 is about 1.5 times its elapsed time (12 min 43 s of CPU for 7 min 39 s in a
 `signoff sim` run at tt).
 
-| Bench | Runs | Elapsed s, 1245f75 | CPU s, 63aa695 | Longest run, s |
+| Bench | Runs | Elapsed s, abd15ad | CPU s, 63aa695 | Longest run, s |
 |---|---|---|---|---|
-| step | 12 | 7067 | 12162 | 719 |
-| coldstart | 6 | 1692 | 2819 | 401 |
-| drain | 27 | 1677 | 1431 | 176 |
-| typ | 3 | 1250 | 2219 | 486 |
-| offset | 30 | 1241 | 1275 | 54 |
-| wake | 6 | 957 | 1326 | 228 |
-| model | 1 | 522 | | 522 |
-| controller | 3 | 304 | 345 | 107 |
-| slice | 3 | 120 | 118 | 41 |
-| cmp | 3 | 68 | 74 | 23 |
-| bias | 3 | 29 | 44 | 10 |
-| startup | 3 | 19 | 20 | 8 |
-| all | 100 | 14946 | 21833 | |
+| step | 12 | 6856 | 12162 | 674 |
+| coldstart | 6 | 2139 | 2819 | 506 |
+| offset | 30 | 1234 | 1275 | 51 |
+| typ | 3 | 1195 | 2219 | 438 |
+| wake | 6 | 1162 | 1326 | 257 |
+| drain | 27 | 1158 | 1431 | 82 |
+| model | 1 | 487 | | 487 |
+| controller | 3 | 305 | 345 | 103 |
+| slice | 3 | 119 | 118 | 40 |
+| cmp | 3 | 64 | 74 | 22 |
+| bias | 3 | 35 | 44 | 13 |
+| startup | 3 | 19 | 20 | 7 |
+| all | 100 | 14773 | 21833 | |
 
 The machine ran faster than in the run on 63aa695, so most benches took less
-than there with unchanged decks. The drain bench runs on to 40 us where
-ENC has risen by 20 us (design failures, 4.18). The step
+than there with unchanged decks. The drain bench starts in the dark and runs
+on to 40 us where ENC has risen by 20 us (design failures, 4.18 and 4.19);
+in this run only slow_cold at 25 % light and 0.85 V did so, and no run of the
+bench fell back to the transient operating point. The step
 bench's twelve runs of 95 us remain the longest part.
 
 ## History
