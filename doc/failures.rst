@@ -470,26 +470,27 @@ bench, extracted slice), and the typ bench at tt read 61.42 %.
 3.19 Enable pulse at a wake at slow_cold
 ---------------------------------------
 
-With the drain bench starting in the dark (section 4.19), ENC rose for
-0.50 us at 8.1 us at slow_cold, 25 % light, 0.85 V, while VR (0.071 V) lay
-far below VE (0.154 V) (a copy of that run with CE's nodes saved, outside
-signoff/). When ENB rises, VE falls from VSTOR to its tap and pulls CE's tail
-node to -0.24 V through the pair's gates; the line current then recharges
-the tail and, while the mirror's gates (about 0.5 pF, estimated from their
-128 um2) charge, the VE side lifts the first stage's output (0.39 V against
-0.31 V on the mirror at 8.0 us) and CE fires until the mirror takes over. RSTN stayed low, so nothing started, and the
-drain bench read 0.96 uA there. At tt (15 and 25 % light, 0.85 V) and
-fast_hot (25 % light, 0.85 V; 20 % light, 0.95 V) ENC stayed below 1 mV in
-such copies with the light raised over 0.5 us.
+With the drain bench starting in the dark (section 4.19), ENC rose for 0.50 us
+at 8.1 us at slow_cold, 25 % light, 0.85 V, while VR (0.071 V) lay far below
+VE (0.154 V) (a copy of that run with CE's nodes saved, outside signoff/,
+extracted slice). When ENB rises, VE falls from VSTOR to its tap and pulls
+CE's tail node to -0.24 V through the pair's gates; the line current then
+recharges the tail and, while the mirror's gates (about 0.5 pF, estimated from
+their 128 um2) charge, the VE side lifts the first stage's output (0.39 V
+against 0.31 V on the mirror at 8.0 us) and CE fires until the mirror takes
+over. RSTN stayed low, so nothing started, and the drain bench read 0.96 uA
+there. At tt (15 and 25 % light, 0.85 V) and fast_hot (25 % light, 0.85 V;
+20 % light, 0.95 V) ENC stayed below 1 mV in such copies with the light
+raised over 0.5 us (extracted slice).
 
 Tried: a hold on the first stage (MEK1) released when half of CE's line
-current has charged 0.75 pF to the threshold of a long inverter. The pulse
-was gone (ENC below 21 uV), but in the wake bench at slow_cold and full light
-ENC moved from 7.81 to 20.39 us and t90 from 17.33 to 29.94 us (the same
-deck before and after, outside signoff/). That start lies past the typ
-bench's window (from 15 us) and the step bench's full-light window (22 to
-35 us), so it was not kept. A hold timed on the mirror itself, or a VE that
-does not swing to VSTOR while disabled, is the next step. Open.
+current has charged 0.75 pF to the threshold of a long inverter. The pulse was
+gone (ENC below 21 uV), but in the wake bench at slow_cold and full light ENC
+moved from 7.81 to 20.39 us and t90 from 17.33 to 29.94 us (a copy of the CI
+run's deck before and after, outside signoff/, extracted slice). That start
+lies past the typ bench's window (from 15 us) and the step bench's full-light
+window (22 to 35 us), so it was not kept. A hold timed on the mirror itself,
+or a VE that does not swing to VSTOR while disabled, is the next step. Open.
 
 4 Scripts and benches
 =====================
@@ -703,10 +704,10 @@ light reaches the cell after darkness. Every operating point of the bench then
 converged by gmin stepping here (dynamic at tt and slow_cold, true gmin at
 fast_hot with 0.85 V), and no run fell back to the transient one (signoff sim
 of the drain bench at each corner, extracted slice). The reading is now the
-Dim draw 9 to 19 us after the light is up, in a run where ENC stays low. At 25
-% light and 0.85 V the macro no longer enables within the run, because VR (30
-pF behind the divider) is still rising (about 0.135 V at 20 us at tt); the run
-there reads 0.497 uA at tt and 3.82 uA at fast_hot instead of a charging
+Dim draw 9 to 19 us after the light is up, in a run where ENC stays low. At
+25 % light and 0.85 V the macro no longer enables within the run, because VR
+(30 pF behind the divider) is still rising (about 0.135 V at 20 us at tt); the
+run there reads 0.497 uA at tt and 3.82 uA at fast_hot instead of a charging
 current. This also closes section 4.7: at slow_cold the run converges and
 reads the Dim state (0.36 to 0.96 uA at 0.85 V), where the enable pulse of
 section 3.19 is seen.

@@ -307,9 +307,10 @@ charge time of C1A (t_min_s, t_max_s), the drain deck in Dim (p_idle_w), the
 capacitance at VCELL, and the control straps of its own whole-macro run
 (p_ctrl_w). That whole-macro run at full light and 0.95 V also gives
 eff_transistor_pct, the figure that the model is held to. model/tt.params is
-the file that the bench wrote at tt, with p_idle_w from a later run of the
-same bench after the drain deck began to start in the dark (design failures,
-4.19), and the records use it. The start-up
+the file that the bench wrote at tt on the code of commit bffa248, and the
+records use it; the run on 08d0ee1 below gave the same values but p_idle_w,
+because the drain deck now starts in the dark (design failures, 4.19). The
+start-up
 group of keys is copied from model/tt.params, because it times only the
 start, which the bench's window excludes. The figures of this paragraph
 come from `signoff sim signoff/roltrip.toml model --corner tt --at light=1.0
