@@ -110,7 +110,9 @@ run exists but does not pass yet, and the item stands in the open-item list.
      - Start-up with the cell at Voc. 3 Voc is 1.96 V, above the 1.95 V
        limit of the 1.8 V devices.
      - moderate
-     - The replica's output switches stay open above about 1.75 V.
+     - The replica's output switches stay open above about 1.75 V. This
+       holds VLOC only: at each start at full light the replica's stack top
+       still rises above 1.8 V for a short time.
      - own rows vloc_limit_cold and vloc_limit_wake, every corner.
    * - R2-1
      - Wake after a settled power-down. After 15 us of power-down the

@@ -492,6 +492,28 @@ lies past the typ bench's window (from 15 us) and the step bench's full-light
 window (22 to 35 us), so it was not kept. A hold timed on the mirror itself,
 or a VE that does not swing to VSTOR while disabled, is the next step. Open.
 
+3.20 Replica stack top at start
+-------------------------------
+
+Section 4 of the datasheet held every device to 1.8 V on the strength of
+the VLOC rows alone. In cold starts (every node at 0 V) and wakes from a
+settled power-down at full light, the replica's stack top nodes T2A and T2B
+reached 1.907 V at fast_hot with storage at 0.85 V, 1.892 V at fast_hot with
+0.95 V, 1.884 V at tt with 0.85 V and 1.80 V at slow_cold with 0.95 V, for
+about 0.1 us at the end of Starting, while VLOC stayed at or below 1.74 V
+(whole-macro runs outside signoff/ with those nodes saved: the slice from
+its extraction, every other block from its sheet, the fitted cell, storage a
+source behind 20 ohm, PD through 1 kohm with 2 ns edges). The devices on
+them are S3A_2 and S3B_2 (drain to gate while GH1 or GH3 is low, and drain
+to substrate) and the sources of S7A_1 and S7B_1. In steady running the
+highest node is 1.07 to 1.20 V. Cause: in Starting the main stage is open
+and the cell sits near its open-circuit voltage; once VLOC reaches its
+limit, the replica's output switches are held open while the replica keeps
+switching, so its top plates float to about three cell voltages. The limit
+of design review item DR-11 holds VLOC, not the stack top, and no bench
+reads these nodes. Fix: none in the circuit. The datasheet, section 4, and
+DR-11 now state the excursion.
+
 4 Scripts and benches
 =====================
 

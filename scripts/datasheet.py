@@ -29,6 +29,7 @@ MODEL_BENCH = "model"
 VLOC_FIGURE = "vloc_max_v"
 NODE_LIMIT  = 1.8
 TOP_CELL    = "roltrip"
+STACK_TOP   = "S3A_2, S3B_2, S7A_1 and S7B_1"
 
 PINS = {
     "VCELL":  ("input",  "main cell positive terminal"),
@@ -69,8 +70,9 @@ TRANSITIONS = [
 
 # Device classes of the kit, with the node that sets each one's highest voltage
 DEVICE_CLASSES = [
-    ("1.8 V transistors",       ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"), "vloc",
-     "VLOC, on the high-side gates and the replica's output"),
+    ("1.8 V transistors",       ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"), "vloc_start",
+     f"VLOC, on the high-side gates and the replica's output; at a start, the replica's stack top "
+     f"({STACK_TOP})"),
     ("accumulation capacitors", ("pfet_01v8",), "cell",
      "cell voltage across the oxide, two cell voltages from well to substrate"),
     ("MIM capacitors",          ("cap_mim_m3_1",), "vloc", "VLOC, across the VLOC hold capacitor"),
@@ -395,8 +397,9 @@ def section_maxima(results, sources, models, cell):
     lines = title("4 Absolute maxima", "=")
     lines += paragraph(
         "VLOC is the highest supply of the macro, at about three times the cell voltage less the replica's "
-        f"drop. The design holds it, and with it every device, to {NODE_LIMIT:g} V. The following table gives "
-        "the highest VLOC that each whole-macro testbench reached over its corners and conditions.")
+        f"drop. The design holds VLOC to {NODE_LIMIT:g} V. At each start at full light the replica's stack top "
+        f"({STACK_TOP}) rises above {NODE_LIMIT:g} V for a short time. The following table "
+        "gives the highest VLOC that each whole-macro testbench reached over its corners and conditions.")
     rows = [(result.row.name, conditions_text(result.row), limit_text(result.row), result_text(result),
              where_text(result.where), source_text(result, sources)) for result in vloc]
     lines += table(["Row", "Conditions", "Limit", "Result", "Corner", "Source"], rows)
@@ -405,16 +408,22 @@ def section_maxima(results, sources, models, cell):
     lines += paragraph(
         f"The following table holds every device class of the macro against {NODE_LIMIT:g} V. The highest "
         f"voltage is the peak VLOC of the table above ({with_unit(peak.worst, peak.row.unit)}, row "
-        f"{peak.row.name}) except across the flying capacitors, where it is the cell's open-circuit voltage "
-        f"of {voc * 1e3:.0f} mV at full light and 25 C, and from their wells to the substrate, where the "
-        f"tripler stacks two cell voltages ({2 * voc * 1e3:.0f} mV at most).")
+        f"{peak.row.name}) except at a start on the replica's stack top, and across the flying capacitors, "
+        f"where it is the cell's open-circuit voltage of {voc * 1e3:.0f} mV at full light and 25 C, and from "
+        f"their wells to the substrate, where the tripler stacks two cell voltages ({2 * voc * 1e3:.0f} mV at "
+        "most).")
     rows = []
     for name, classes, kind, node in DEVICE_CLASSES:
         used = [model for model in classes if model in models]
         if not used:
             continue
-        highest = (with_unit(peak.worst, peak.row.unit) if kind == "vloc"
-                   else f"{voc:.3f} V and {2 * voc:.3f} V")
+        if kind == "vloc_start":
+            highest = (f"{with_unit(peak.worst, peak.row.unit)} on VLOC; above {NODE_LIMIT:g} V for a short "
+                       "time at a start")
+        elif kind == "vloc":
+            highest = with_unit(peak.worst, peak.row.unit)
+        else:
+            highest = f"{voc:.3f} V and {2 * voc:.3f} V"
         rows.append((name, ", ".join(used), highest, node, f"{NODE_LIMIT:g} V"))
     lines += table(["Class", "Devices", "Highest", "Across", "Limit"], rows)
     lines += paragraph(

@@ -133,6 +133,20 @@ def test_operating_point_from_pv_records(signoff):
     assert "353.7" in dim and "353.8 mV" in dim
 
 
+def test_maxima_name_the_stack_top(signoff):
+    done = build(signoff, "--records", RECORDS, "--fault-record", "none")
+    assert done.returncode == 0, done.stderr
+    text = (signoff / "datasheet.rst").read_text()
+    lines = text.splitlines()
+    section = " ".join(lines[lines.index("4 Absolute maxima"):lines.index("5 States")])
+    assert "with it every device" not in section
+    assert "The design holds VLOC to 1.8 V." in section
+    assert "replica's stack top (S3A_2, S3B_2, S7A_1 and S7B_1) rises above 1.8 V for a short time" in section
+    row = next(line for line in lines if line.startswith("1.8 V transistors "))
+    assert "on VLOC; above 1.8 V for a short time at a start" in row
+    assert "at a start, the replica's stack top" in row
+
+
 def test_missing_records_are_stated(signoff, tmp_path):
     done = build(signoff, "--records", str(tmp_path / "absent"), "--fault-record", "none")
     assert done.returncode == 0, done.stderr
