@@ -734,6 +734,21 @@ current. This also closes section 4.7: at slow_cold the run converges and
 reads the Dim state (0.36 to 0.96 uA at 0.85 V), where the enable pulse of
 section 3.19 is seen.
 
+4.20 Cell model digits hung on the CPU
+--------------------------------------
+
+In .ci/run on a clean clone of commit 8901c81 here, the cell model that
+scripts/cell_fit.py wrote differed from the committed one in the tenth digit
+(I0 1.042638817e-11 against 1.042638819e-11, and one row of the
+maximum-power table). Cause: the fit solved its 3 by 3 linear part with
+numpy's LAPACK, whose OpenBLAS kernel follows the CPU. The same script with
+OPENBLAS_CORETYPE set gave the committed file for Haswell, Zen and Prescott
+and the other digits for SkylakeX and Sandybridge, as did the kernel that
+OpenBLAS picks itself on this machine's AVX-512 CPU. Fix: the fit solves
+that system by Gauss elimination in Python floats, which gave one and the
+same cell.spice and cell.json for all five kernels. The model was written
+again from it: I0 moved by 1e-9 of its value and n by 6e-11.
+
 5 Drawn slice
 =============
 

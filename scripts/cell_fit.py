@@ -122,18 +122,38 @@ def check_targets(isc, voc, pmax, vmp):
         raise FitError("Pmax must lie below Isc * Voc")
 
 
+def solve(matrix, rhs):
+    # Gauss elimination in Python floats: the same digits on every CPU,
+    # where LAPACK's kernels differ in the last bits
+    rows = [list(row) + [value] for row, value in zip(matrix, rhs)]
+    size = len(rows)
+    for col in range(size):
+        pivot = max(range(col, size), key=lambda row: abs(rows[row][col]))
+        if rows[pivot][col] == 0.0:
+            raise np.linalg.LinAlgError("singular matrix")
+        rows[col], rows[pivot] = rows[pivot], rows[col]
+        for row in range(col + 1, size):
+            factor = rows[row][col] / rows[col][col]
+            rows[row] = [a - factor * b for a, b in zip(rows[row], rows[col])]
+    out = [0.0] * size
+    for row in reversed(range(size)):
+        known = sum(rows[row][col] * out[col] for col in range(row + 1, size))
+        out[row] = (rows[row][size] - known) / rows[row][row]
+    return out
+
+
 def linear_part(isc, voc, pmax, vmp, n, rs):
     # For a given n and Rs the three current conditions are linear in
     # Iph, I0 and 1/Rsh
     imp = pmax / vmp
     nvt = n * THERMAL_V
-    matrix = np.array([
+    matrix = [
         [1.0, -math.expm1(isc * rs / nvt), -isc * rs],
         [1.0, -math.expm1(voc / nvt), -voc],
         [1.0, -math.expm1((vmp + imp * rs) / nvt), -(vmp + imp * rs)],
-    ])
-    iph, i0, gsh = np.linalg.solve(matrix, np.array([isc, 0.0, imp]))
-    return float(iph), float(i0), float(gsh)
+    ]
+    iph, i0, gsh = solve(matrix, [isc, 0.0, imp])
+    return iph, i0, gsh
 
 
 def slope_error(isc, voc, pmax, vmp, n, rs):
