@@ -71,7 +71,7 @@ TRANSITIONS = [
 # Device classes of the kit, with the node that sets each one's highest voltage
 DEVICE_CLASSES = [
     ("1.8 V transistors",       ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"), "vloc_start",
-     f"VLOC, on the high-side gates and the replica's output; at a start, the replica's stack top "
+     "VLOC, on the high-side gates and the replica's output; at a start, the replica's stack top "
      f"({STACK_TOP})"),
     ("accumulation capacitors", ("pfet_01v8",), "cell",
      "cell voltage across the oxide, two cell voltages from well to substrate"),
